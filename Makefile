@@ -1,11 +1,13 @@
 # sigma-rail
 PYTHON ?= /usr/bin/python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG := signoff/sigma_rail.toml
+CORE_CONFIG := signoff/core.toml
 CORNER ?= tt_1p20V_27C
 
-.PHONY: all netlists sim test clean
+.PHONY: all netlists layout rules unit sim test composite crossings clean
 
-all: netlists
+all: netlists layout
 
 # generated netlists, rebuilt from their sources
 netlists: spice/trim_decoder.sp spice/ladder.sp spice/sigma_rail.sp
@@ -16,15 +18,38 @@ spice/trim_decoder.sp: rtl/trim_decoder.sv scripts/decoder_netlist.py
 spice/ladder.sp: scripts/ladder_netlist.py
 	$(PYTHON) scripts/ladder_netlist.py
 
-spice/sigma_rail.sp: scripts/top_netlist.py
+spice/sigma_rail.sp benches/include/sigma_rail_open.sp benches/include/sigma_rail_sense.sp &: scripts/top_netlist.py
 	$(PYTHON) scripts/top_netlist.py
+
+# the drawn core and our own check of two layout rules on it
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	$(KLAYOUT_PYTHON) layout/core.py $@
+
+rules: build/layout/core.gds
+	$(PYTHON) scripts/layout_rules.py build/layout/core.gds --cell core
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -v
 
 # whole regulator at typical through enable and load steps
 sim: netlists
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
-test: netlists
-	signoff run $(CONFIG)
+# Both configurations always run, so that one verdict never hides the other.
+test: netlists layout rules unit
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run $(CORE_CONFIG) || status=1; \
+	exit $$status
+
+# longer sweeps, results recorded in doc/
+composite: netlists
+	$(PYTHON) scripts/composite_sweep.py
+
+crossings: netlists
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

@@ -18,5 +18,15 @@ cl vout 0 100p
 .meas tran before_down avg v(vout) from=7u to=8u
 .meas tran high max v(vout) from=8u to=13u
 .meas tran undershoot_mv param='1000 * (before_up - low)'
+
+* peak-to-peak in the settled windows before each edge and at the end, so
+* that an output in a limit cycle is never read as an undershoot figure
+.meas tran before_up_max max v(vout) from=2u to=3u
+.meas tran before_up_min min v(vout) from=2u to=3u
+.meas tran before_down_max max v(vout) from=7u to=8u
+.meas tran before_down_min min v(vout) from=7u to=8u
+.meas tran end_max max v(vout) from=12u to=13u
+.meas tran end_min min v(vout) from=12u to=13u
+.meas tran settled_p2p_mv param='1000 * max(max(before_up_max - before_up_min, before_down_max - before_down_min), end_max - end_min)'
 .meas tran overshoot_mv param='1000 * (high - before_down)'
 .end

@@ -17,7 +17,7 @@ rload vout 0 900
 cl vout 0 100p
 
 .options method=gear reltol=1e-4
-.save v(vout)
+.save v(vout) i(vin)
 
 * For each ramp: the last time after VIN's 95 % point that VOUT is outside 1 % of
 * its settled value, counted from that point. A VOUT that settles more than 2 %
@@ -27,21 +27,26 @@ alterparam ramp=1u
 reset
 tran 10n 12u
 meas tran vfinal1 avg v(vout) from=11u to=12u
+let ivin = -i(vin)
+meas tran inrush1 max ivin
 let last_out = vecmax(time * (abs(v(vout) - vfinal1) gt (0.01 * vfinal1)) * (time ge 0.95u))
 let settle1 = (last_out gt 0.95u) * (last_out - 0.95u) * 1e6
-if abs(vfinal1 - 0.9) > 0.018
+if abs(vfinal1 - 0.9) gt 0.018
   let settle1 = 11
 end
 alterparam ramp=100u
 reset
 tran 50n 112u
 meas tran vfinal100 avg v(vout) from=111u to=112u
+let ivin = -i(vin)
+meas tran inrush100 max ivin
 let last_out = vecmax(time * (abs(v(vout) - vfinal100) gt (0.01 * vfinal100)) * (time ge 95u))
 let settle100 = (last_out gt 95u) * (last_out - 95u) * 1e6
-if abs(vfinal100 - 0.9) > 0.018
+if abs(vfinal100 - 0.9) gt 0.018
   let settle100 = 17
 end
 let settle_us = max(tran1.settle1, settle100)
-print tran1.settle1 settle100 settle_us
+let inrush_ma = 1000 * max(tran1.inrush1, inrush100)
+print tran1.settle1 settle100 settle_us inrush_ma
 .endc
 .end

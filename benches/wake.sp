@@ -11,7 +11,7 @@ rload vout 0 900
 cl vout 0 100p
 
 .options method=gear reltol=1e-4
-.save v(vout)
+.save v(vout) i(vin)
 .tran 10n 10u
 
 * The band is 1 % of the settled VOUT. A VOUT that settles more than 2 % away
@@ -23,9 +23,13 @@ let outside = abs(v(vout) - vfinal) gt (0.01 * vfinal)
 let after = time ge 1u
 let last_out = vecmax(time * outside * after)
 let wake_us = (last_out gt 1u) * (last_out - 1u) * 1e6
-if abs(vfinal - 0.9) > 0.018
+if abs(vfinal - 0.9) gt 0.018
   let wake_us = 9
 end
-print vfinal wake_us
+* inrush: peak supply current after EN
+let ivin = -i(vin)
+meas tran inrush_a max ivin from=1u to=10u
+let inrush_ma = inrush_a * 1000
+print vfinal wake_us inrush_ma
 .endc
 .end

@@ -92,3 +92,106 @@ project that covers it. A second reading of the plan later added the cases R2-1 
      - The figure is the last time VOUT is outside 1 % of its settled value, and a VOUT
        that settles more than 2 % from 0.9 V counts as never started (the whole run).
      - Row ``startup``.
+
+Review of the first landed design
+---------------------------------
+
+The whole regulator as it first landed was read netlist by netlist, its function and wake
+benches were run at the typical corner with inner nodes saved, and one whole sign-off run
+covered every corner. Each finding below is kept with the run that covers it now. Figures are
+from the schematic unless a row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - After the 1-to-10 mA step at 0 pF (typical corner) VOUT sat on a limit cycle near
+       350 MHz, 0.59 to 1.09 V, because vgn followed VOUT almost one to one through Cm.
+     - serious
+     - A 3.75 pF MIM capacitor from vgn to VSS (1.9 pF on the schematic, raised for the
+       extracted core) sets vgn's share of a VOUT swing to about 0.5
+       (failure note cpt-limit-cycle, with the screening runs). The function bench now
+       settles at every corner with 0 and 100 pF (0.13 to 0.37 %).
+     - Rows ``function_typ``, ``function_all`` and ``kick_ring`` at every corner; the
+       gate break in doc/composite_analysis.
+   * - RV2
+     - The function bench let VOUT float up to 1.196 V before EN, so its zero-load window
+       at 100 pF read 27 mV low; the wake glitch (vgn and vgp near VSS after EN) was not
+       checked for overshoot from 0 V.
+     - serious
+     - The bench draws 1 mA through its collapsing sink while disabled and drops it at EN.
+       It prints ``wake_peak_v`` (0.8999 V at tt into 100 pF, 0.9027 V worst, at ff),
+       the wake and start-up benches print the inrush, and benches/wake_float.sp gives the
+       wake from a VOUT left floating high as a datasheet figure.
+     - Bench ``function``, ``wake``, ``startup``, ``wake_float``.
+   * - RV3
+     - The pending list held a row for every spec row, so a met row that regressed passed.
+     - serious
+     - One pending row for each row still missed, with its figure and corner.
+     - signoff/pending; ``signoff run`` in CI.
+   * - RV4
+     - A run folder was committed.
+     - moderate
+     - Removed; run folders are ignored.
+     - The repository.
+   * - RV5
+     - CI took 2680 s, mostly the 0 pF function run in its limit cycle.
+     - moderate
+     - The limit cycle is gone; the function bench runs in under a minute at each corner.
+     - The time of .ci/run, in the closing record of each landing.
+   * - RV6
+     - Error amplifier at ff and 85 C: the PMOS cascode about 57 mV into triode, DC gain
+       47 to 49 dB.
+     - moderate
+     - Not mended yet (failure note ea-ff-headroom); ``vout_trimmed`` at 10 mA carries it.
+     - benches/blocks/ea.sp at the crossings (doc/crossings); open in signoff/pending.
+   * - RV7
+     - The loop and disabled benches typed the top level again with its wire loads.
+     - moderate
+     - scripts/top_netlist.py writes both bench wirings beside spice/sigma_rail.sp.
+     - The generated files.
+   * - RV8
+     - The loop bench broke only at INP, so the inner loop's margin was never measured.
+     - serious
+     - The kick bench (20 uA kick, 10 ns edges) at 0, 0.1, 1 and 10 mA with 0 and 100 pF
+       prints the ratio of the second to the first deviation of VOUT, bounded at 0.23 (the
+       ringing of a two-pole loop with 45 degrees). It runs on the extracted core once the
+       core is drawn. benches/blocks/gate_break.sp breaks both loops at MP's gate.
+     - Row ``kick_ring`` at every corner; doc/composite_analysis.
+   * - RV9
+     - A_E near 2.7 and a gain-bandwidth of 1.3 MHz at 10 mA against 4 and 2 MHz planned.
+     - moderate
+     - Supply rejection and trimmed error hold at the slow corner (see the rows); the
+       composite analysis gives A_E per corner and load.
+     - Rows ``psrr`` and ``vout_trimmed``; doc/composite_analysis.
+   * - RV10
+     - Phase margin at zero load into 100 pF when hot: 32.6 degrees at ff, 85 C.
+     - serious
+     - A standing sink on VOUT that grows with temperature (a short-channel copy of a
+       long-channel diode, 5.2 uA at tt and 27 C) keeps the output pole above the
+       crossover (failure note zero-load-margin-hot, with the attempts before it).
+     - Row ``phase_margin`` at every corner and both temperatures; ``kick_ring``.
+   * - RV11
+     - Wake-up at ss and 1.08 V was 2.63 us of 3 us on the schematic.
+     - moderate
+     - 2.07 us with the vgn capacitor; judged on the extracted core.
+     - Row ``wake_up`` on the extracted core.
+   * - RV12
+     - The trim bench compared with > and <, which the control language takes as
+       redirection, so 7 of 180 runs gave no value.
+     - serious
+     - Comparisons with gt and lt, and a nodeset of VOUT at 0.9 V for the operating points.
+     - Row ``vout_trimmed``, every run giving a value.
+   * - RV13
+     - Load step at ss, -40 C, 1.32 V into 100 pF: RV1's limit cycle, read as 172 mV of
+       undershoot.
+     - serious
+     - As RV1; the load-step bench prints ``settled_p2p_mv``, the peak-to-peak of its
+       settled windows.
+     - Rows ``load_undershoot`` and ``load_overshoot``; ``kick_ring``.

@@ -1,5 +1,5 @@
 * sigma-rail push-pull composite power transistor
-.subckt cpt VIN VSS vgn vgp VOUT ib_cpt en enb
+.subckt cpt VIN VSS vgn vgp gate VOUT ib_cpt en enb
 
 * Ib1 into node 2, mirrored 1:3 from the bias sink
 xmib ib_cpt ib_cpt VIN VIN sg13_lv_pmos w=1u l=2u ng=1         ; long L for mirror accuracy at 0.1 V headroom
@@ -19,16 +19,29 @@ xm9 gate n8 VSS VSS sg13_lv_nmos w=5u l=0.5u ng=5              ; 1:5, 10 uA stan
 * else the pull path lags and the inner loop rings near 50 MHz at 10 mA into 100 pF
 xcgp vgp vgn cap_cmim w=25u l=25u                               ; 0.94 pF
 
-* compensation and pass device
-xcm VOUT vgn cap_cmim w=50u l=50u                              ; 3.75 pF Miller, GBW 2 to 3 MHz with gm1 of 65 to 77 uS
-xmp VOUT gate VIN VIN sg13_lv_pmos w=500u l=0.13u ng=100       ; 100 fingers of 5 um, 10 mA at 180 mV dropout
+* standing sink on VOUT that grows with temperature
+* The short-channel copy of a long-channel diode carries a few uA at 27 C and about
+* five times that at 85 C, where MP's gm at zero load is lowest, so the output pole
+* stays above the crossover at zero load into 100 pF.
+xms1 ns ib_cpt VIN VIN sg13_lv_pmos w=1u l=2u ng=1             ; 1 uA copy of the bias
+xms2 ns ns VSS VSS sg13_lv_nmos w=1u l=2u ng=1                 ; long L, low threshold
+xms3 VOUT ns VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1           ; 5.2 uA at tt 27 C, 16 to 26 uA at 85 C
 
-* output capacitor inside the macro, for the inner loop at zero load and 0 pF
-xcout VOUT VSS cap_cmim w=130u l=130u                          ; 25 pF
+* compensation
+xcvg vgn VSS cap_cmim w=50u l=50u                              ; 3.75 pF, holds vgn's share of a VOUT swing through Cm to 0.5, which ends the inner loop's limit cycle
+xcm VOUT vgn cap_cmim w=50u l=50u                              ; 3.75 pF Miller, GBW 2 to 3 MHz with gm1 of 65 to 77 uS
 
 * disabled: gate and node 2 to VIN, sink off
 xsd1 ib_cpt en VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1
 xsd2 n2 en VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1
 xsd3 gate en VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1            ; wide to hold the gate within 10 mV of VIN
 xsd4 n8 enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsd5 ns enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends cpt
+
+* pass device and the output capacitor under it, a leaf of its own so that
+* the pass gate is a net of core, where a loop break can reach it
+.subckt pass VIN VSS gate VOUT
+xmp VOUT gate VIN VIN sg13_lv_pmos w=500u l=0.13u ng=100       ; 100 fingers of 5 um, 10 mA at 180 mV dropout
+xcout VOUT VSS cap_cmim w=130u l=130u                          ; 25 pF for the inner loop at zero load and 0 pF
+.ends pass

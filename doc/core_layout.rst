@@ -1,0 +1,133 @@
+Core layout
+===========
+
+The core (error amplifier, composite power transistor and pass device) is drawn by one
+KLayout script from the kit's PCells. Every device size sits in one table at the top of the
+script, copied from the schematic, so a resized device is a one-line edit and the rows and
+routing follow. The cell measures 133.2 um x 191.0 um (25,441 um2), of which 21,321 um2 is
+MIM capacitance.
+
+.. image:: core_layout.png
+   :width: 400
+
+Floorplan
+---------
+
+The transistors sit in four rows at the bottom left, under the output capacitor. From the
+bottom up:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Row
+     - Devices, left to right
+   * - 1, NMOS
+     - Input pair as eight units of w = 8 um, ng = 2 in the order ABBAABBA (A is XM1, B is
+       XM2), so both centroids fall in the middle, with a dummy of the same size at each
+       end. Then the tail XMT, the mirror XMNM1 and XMNM2 side by side, XMNC2, XMNR, XMNP.
+   * - 2, NMOS
+     - Cascode bias stack XMNB1 to XMNB6 and XMNBX, XMNAB, the class-AB diodes XMDN2 and
+       XMDN1 with XMDN1 next to its partner M5, XMFN, the shutdown switches, M8 next to M9, the
+       standing sink on VOUT (xms2, xsd5, xms3), and Rz (rhigh, w = 0.5 um, l = 28 um)
+       lying along the row.
+   * - 3, PMOS
+     - XMPR next to the folding sources XMPT1 and XMPT2, XMPN, the cascodes XMPC1 and XMPC2,
+       the bias devices, XMDP2, XMFP, the switches, XMDP1 next to its partner M7, xms1,
+       the Ib1 mirror (xmib, xmb1), M6 and the cpt shutdown switches.
+   * - 4, PMOS
+     - The pass device MP as one PCell of 100 fingers of 5 um (51.3 um wide).
+
+Each row has a tie strip under it (ptap1 to VSS under the NMOS rows, ntap1 to VIN under the
+PMOS rows, inside the row's NWell), joined by Via1 to every source strap of its own net. The
+farthest N+ area lies 9.2 um from a substrate tie.
+
+Routing is the same everywhere. Each source and drain stripe drops a Metal2 strap down, and
+each gate bar (poly with one contact per finger) sends one up, to a Metal3 track of its net
+in the channel between rows. A net with tracks in more than one channel, a port and a
+capacitor plate each get a Metal4 spine beside the rows, which the tracks run to. MP's VIN
+and VOUT tracks are 2 um wide, with a Via2 on every source and drain stripe.
+
+Swinging nets and high-impedance bias nets are kept apart. Within a channel the swinging
+tracks (gate, n2, n8, vgn, vgp, the folding nodes) are grouped at one end and the bias tracks
+(nb, vcn, vcp, ib_ea, ib_cpt, the class-AB diodes) at the other. Supplies and enables lie
+between them where a channel has them, and 2 um of space where it has none. The spines
+follow the same order. A first cut, with the tracks in alphabetical order, ran n8 next to
+nb, and the extracted undershoot at the slow corner and 1.32 V was 264 mV, against 66 mV on
+the schematic. The step on n8 coupled into nb, which biases the tail and the class-AB
+references. With the ordering it is 95 mV. The amplifier's outputs vgn and vgp also
+keep 2 um from the other swinging nets, since 10 fF from n8 to vgn alone cost 12 mV of
+undershoot at the slow corner and 1.08 V.
+
+MIM.g allows at most 5625 um2 in one MIM device, so the 25 pF xcout is four units of
+65 um x 65 um in parallel (the same total area, which LVS compares). Their bottom plates are
+one Metal5 sheet on VSS that covers all the transistors, and TopMetal1 straps join the top
+plates. xcgp, xcvg and xcm sit in a row above, smallest first, each plate reaching its
+net's spine through a Via4 and Via3 stack and a Metal3 run.
+
+The ports (VIN, VSS, inp, inn, VOUT, ib_ea, ib_cpt, en, enb) and the probed nets vgn, vgp
+and gate are labelled on their Metal4 spines in the top cell.
+
+Verification
+------------
+
+All results below come from one sign-off run of the core configuration (signoff 1.6c,
+verdict PASS), on the extracted layout with the other blocks simulated as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Result
+   * - DRC
+     - No violation in the kit's KLayout decks (main deck and maximal rule set)
+   * - LVS
+     - 62 devices and 9 ports match (Magic extraction, netgen)
+   * - Latch-up and wide-metal rules
+     - The project's own rule script finds no LU.b or wide-metal violation, worst tie
+       distance 9.18 um
+   * - Wiring capacitance
+     - 1516 fF in all, 74 fF on the pass gate, 170 fF on vgn
+   * - Planted fault
+     - The pair unit wired to the wrong gate fails LVS (XM1 24 um, XM2 40 um)
+
+Undershoot and overshoot for 0 to 10 mA and back in 100 ns into 100 pF (limit 150 mV each):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Corner
+     - VIN
+     - Undershoot (mV)
+     - Overshoot (mV)
+   * - tt, 27 C
+     - 1.08 V
+     - 107.0
+     - 115.1
+   * - tt, 27 C
+     - 1.32 V
+     - 88.5
+     - 100.5
+   * - ss, -40 C
+     - 1.08 V
+     - 116.1
+     - 98.0
+   * - ss, -40 C
+     - 1.32 V
+     - 85.6
+     - 81.7
+   * - ff, 85 C
+     - 1.08 V
+     - 120.3
+     - 139.5
+   * - ff, 85 C
+     - 1.32 V
+     - 105.1
+     - 128.8
+
+The fast corner at 1.08 V is the worst case. The schematic gives 108.8 mV and 134.4 mV
+there (signoff sim, schematic), so the layout costs about 12 mV of undershoot and 5 mV of
+overshoot. At the slow corner and 1.08 V the schematic gives 95.6 mV of undershoot, so the
+layout costs 20 mV there.

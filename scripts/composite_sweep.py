@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Runs the composite-stage benches over corners and load points and writes doc/composite_table.rst."""
+
+import argparse
+import concurrent.futures
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path("/opt/pdk/ihp-sg13g2")
+MODELS = PDK / "libs.tech/ngspice/models"
+OSDI = PDK / "libs.tech/ngspice/osdi"
+STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+CORNERS = {
+    "tt_1p20V_27C": ("tt", "res_typ", "cap_typ", 1.20, 27),
+    "ss_1p08V_m40C": ("ss", "res_wcs", "cap_wcs", 1.08, -40),
+    "ff_1p32V_85C": ("ff", "res_bcs", "cap_bcs", 1.32, 85),
+}
+LOADS = ["0", "1e-4", "1e-3", "1e-2"]
+CAPS = ["0", "100p"]
+BENCHES = {
+    "composite_op": "benches/blocks/composite_op.sp",
+    "gate_break": "benches/blocks/gate_break.sp",
+    "loop": "benches/loop.sp",
+}
+BLOCKS = ["enable", "bias", "ea", "cpt", "core", "ladder"]
+
+
+def fail(message):
+    sys.exit(f"composite_sweep: {message}")
+
+
+def header(corner):
+    mos, res, cap, vdd, temp = CORNERS[corner]
+    return "\n".join([
+        f"* composite sweep at {corner}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{mos}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{mos}",
+        f".lib {MODELS}/cornerRES.lib {res}",
+        f".lib {MODELS}/cornerCAP.lib {cap}",
+        f".lib {MODELS}/cornerHBT.lib hbt_typ",
+        f".lib {MODELS}/cornerDIO.lib dio_{mos}",
+        f".include {MODELS}/sg13g2_bondpad.lib",
+        ".option seed=1 method=gear reltol=1e-4",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        ".include cells.spice",
+        "",
+    ])
+
+
+def spiceinit():
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for model in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
+        lines.append(f"osdi {OSDI}/{model}.osdi")
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    return "\n".join(lines) + "\n"
+
+
+def cells():
+    # blocks as they are now, plus the kit cells that the decoder instantiates
+    decoder = (ROOT / "spice/trim_decoder.sp").read_text()
+    used = sorted(set(re.findall(r"\b(sg13g2_\w+)\s*$", decoder, re.M)))
+    kit = {m.group(1): m.group(0)
+           for m in re.finditer(r"^\.subckt (\S+).*?^\.ends", STDCELLS.read_text(), re.M | re.S)}
+    missing = [name for name in used if name not in kit]
+    if missing:
+        fail(f"kit cells not found in {STDCELLS}: {', '.join(missing)}")
+    parts = [(ROOT / "spice" / f"{block}.sp").read_text() for block in BLOCKS]
+    parts += [kit[name] for name in used]
+    parts.append(decoder)
+    return "\n".join(parts) + "\n"
+
+
+def set_params(deck, iload, cload):
+    # every bench holds its load point on one .param line
+    pattern = re.compile(r"^(\.param\b.*?\biload=)\S+(.*?\bcload=)\S+", re.M)
+    if not pattern.search(deck):
+        fail("no .param line with iload and cload in a bench")
+    return pattern.sub(lambda m: f"{m.group(1)}{iload}{m.group(2)}{cload}", deck, count=1)
+
+
+def run(folder, deck_text, corner, cell_text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "cells.spice").write_text(cell_text)
+    (folder / "run.sp").write_text(header(corner) + deck_text)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=1800)
+    return folder, result.returncode
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--work", default="/tmp/composite/sweep", help="run folder, outside the repository")
+    parser.add_argument("--out", default=str(ROOT / "doc/composite_table.rst"))
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args()
+
+    work = Path(args.work).resolve()
+    if ROOT in work.parents or work == ROOT:
+        fail("the run folder must lie outside the repository")
+    if args.jobs > 2:
+        fail("at most two ngspice processes at once")
+    if shutil.which("ngspice") is None:
+        fail("ngspice not found")
+    for corner in args.corners:
+        if corner not in CORNERS:
+            fail(f"unknown corner {corner}")
+
+    cell_text = cells()
+    decks = {name: (ROOT / path).read_text() for name, path in BENCHES.items()}
+    jobs = []
+    for corner in args.corners:
+        for iload in LOADS:
+            for cload in CAPS:
+                for name, deck in decks.items():
+                    folder = work / corner / f"{name}_i{iload}_c{cload}"
+                    jobs.append((corner, name, iload, cload, folder, set_params(deck, iload, cload)))
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = [pool.submit(run, folder, text, corner, cell_text)
+                   for corner, name, iload, cload, folder, text in jobs]
+        for future in concurrent.futures.as_completed(futures):
+            folder, code = future.result()
+            print(f"{folder.relative_to(work)}: exit {code}", flush=True)
+
+    # one combined file, each run's log under its own run line
+    combined = work / "figures.txt"
+    with open(combined, "w") as out:
+        for corner, name, iload, cload, folder, _ in jobs:
+            out.write(f"run {corner} {name} iload={iload} cload={cload}\n")
+            out.write((folder / "run.log").read_text(errors="replace"))
+            out.write("\n")
+
+    table = subprocess.run([sys.executable, str(ROOT / "scripts/composite_table.py"),
+                            "-o", args.out, str(combined)])
+    sys.exit(table.returncode)
+
+
+if __name__ == "__main__":
+    main()

@@ -9,7 +9,9 @@ The loop is a folded-cascode error amplifier driving a push-pull composite power
 (Chong, *Design of High Performance Low-Dropout Regulators for On-Chip Applications*, 2014,
 Section 4.3). The composite stage keeps the amplifier's high-impedance node apart from the
 large gate of the pass device, so a Miller capacitor of 3.75 pF compensates the loop from zero
-load to 10 mA.
+load to 10 mA. A 3.75 pF capacitor from the amplifier's output to ground keeps the stage's inner
+loop through that capacitor off its limit cycle, and a small standing sink on VOUT that grows
+with temperature holds the zero-load margin when hot (doc/failures, doc/composite_analysis.rst).
 
 ```
    VREF ──(10 kOhm bench source)──┐ INN
@@ -27,7 +29,7 @@ load to 10 mA.
 |---|---|---|
 | bias | spice/bias.sp | constant-gm reference with rppd, start-up that turns itself off, power-down |
 | ea | spice/ea.sp | folded-cascode error amplifier, NMOS input pair, translinear class-AB output control |
-| cpt | spice/cpt.sp | push-pull composite power transistor, Miller capacitor, pass device, 25 pF on VOUT |
+| cpt | spice/cpt.sp | push-pull composite power transistor, Miller capacitor, hot standing sink; leaf pass: pass device and 25 pF on VOUT |
 | core | spice/core.sp | ea and cpt together, the cell to be drawn |
 | ladder | spice/ladder.sp | 90 kOhm rppd string, 32 transmission-gate taps, foot switch, feed-forward capacitor |
 | enable | spice/enable.sp | Schmitt-trigger input buffer for EN |
@@ -36,44 +38,59 @@ load to 10 mA.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), at the typical corner
-tt_1p20V_27C with VIN 1.2 V unless the point says otherwise, from `signoff sim` runs of the
-named bench in this design state. The slow and fast corners and the mismatch samples have
-not been run yet, so no row is signed off.
+Every figure below is from the schematic, from `signoff sim signoff/sigma_rail.toml BENCH
+--corner CORNER` runs of the named bench at tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C, with
+every point of the row's sweep and its mismatch samples, in this design state. Each is the
+worst over the three corners. They were taken with a 1.9 pF vgn capacitor and an 8 um sink;
+the rows that the final sizes (3.75 pF, 10 um, raised for the extracted core) move were run
+again where the table says so, and the whole table is run by CI on the extracted core. The
+core is drawn (133.2 um by 191.0 um, 25,441 um2, DRC clean, LVS matched); its extracted
+load-step figures are in doc/core_layout.rst.
 
-| Row | Limit | Figure | Bench and point |
+| Row | Limit | Worst figure | Corner and point |
 |---|---|---|---|
-| function_typ | 2 % | 34 % at 0 pF, 3.1 % at 100 pF (missed) | function |
-| quiescent_current | 50 uA | 42.6 uA | iq |
-| phase_margin | 45 deg | 48 deg worst (0 mA, 100 pF); 75 to 94 deg elsewhere | loop, 0/0.1/1/10 mA, 0 and 100 pF, 27 C |
-| psrr | -25 dB | -49.6 dB | psrr, 10 mA, 0 and 100 pF |
-| load_undershoot / load_overshoot | 150 mV | 59 / 71 mV | load_step, 100 pF |
-| wake_up | 3 us | 1.42 us | wake, 1 mA, 100 pF |
-| startup | 3 us | 1.06 us | startup, both ramps |
-| vout_trimmed | 1.5 % | 0.29 % at one point (code 25) | trim, 1.08 V, 85 C, VREF 0.582 V, no mismatch |
-| trim_monotonic | 0.001 mV | 2.90 mV | trim_sweep |
-| trim_range_low / high | 0.855 / 0.945 V | 0.850 / 0.950 V | trim_sweep |
-| disabled_current (stretch) | 2 uA | 0.49 uA | disabled, ff_1p32V_85C |
-| disabled_gate | 10 mV | 0.05 mV | disabled, ff_1p32V_85C |
-| disabled_pulldown | 1 uA | 0.026 uA | disabled, ff_1p32V_85C |
-| output_noise (stretch) | 60 uV | 35.2 uV, an estimate from .noise | noise, 0 and 10 mA |
+| function_typ / function_all | 2 % | 0.13 % at tt, 0.37 % over all | ss, 100 pF |
+| quiescent_current | 50 uA | 48.6 uA | tt (iq) |
+| phase_margin | 45 deg | 49.3 deg | ff, 0 mA, 100 pF, 85 C, 1.08 V |
+| kick_ring (own row) | 0.23 | 0.21, extracted core | tt, 0 mA, 100 pF |
+| psrr | -25 dB | -36.6 dB | ss, 100 pF, 85 C, 1.08 V |
+| load_undershoot / load_overshoot | 150 mV | 109 / 134 mV on the schematic; 151.4 / 160.5 mV extracted (missed, pending) | ff, 1.08 V |
+| wake_up | 3 us | 2.06 us | ss, 1.08 V |
+| startup | 3 us | 2.53 us | ss |
+| vout_trimmed | 1.5 % | 0.43 % | ff, 85 C, 1.08 V, VREF 0.582 V, sample 1 |
+| trim_monotonic | 0.001 mV | 2.90 mV | ss |
+| trim_range_low / high | 0.855 / 0.945 V | 0.853 / 0.948 V | ff / ss |
+| disabled_current (stretch) | 2 uA | 0.51 uA | ff |
+| disabled_gate | 10 mV | 0.05 mV | ff |
+| disabled_pulldown | 1 uA | 0.026 uA | ff |
+| output_noise (stretch) | 60 uV | 37.7 uV, an estimate from .noise | ss, 10 mA |
 
-The loop gain is taken at the error amplifier's input by Tian's method. At the typical corner
-its gain-bandwidth is 1.3 to 2.8 MHz and A_E (pass gate over VGN at 100 kHz) 2.1 to 5.0.
-The model, the decoder's bench and flow, and the core's layout are not built yet, and their
-rows stand in signoff/pending.
+The wake from a VOUT left floating high while disabled, at zero load into 100 pF
+(benches/wake_float.sp), takes 6.5 us at tt and 7.4 us at ss, because only the ladder and
+the standing sink pull VOUT down; the inrush there is at most 4.9 mA. From a discharged VOUT
+the function bench shows no overshoot (highest VOUT 0.903 V at ff), and the wake into
+900 Ohm and 100 pF draws at most 23.5 mA from VIN (wake bench, ss).
+
+The model, the decoder's bench and flow, and the planted faults still to come are not built
+yet, and their rows stand in signoff/pending.
 
 ## Use
 
 `make sim` runs the whole regulator at the typical corner through enable, zero load and
-load steps, and prints its figures. `make test` rebuilds the generated netlists and runs the
-sign-off, `signoff run signoff/sigma_rail.toml`, whole.
+load steps, and prints its figures. `make test` rebuilds the generated netlists and the core's
+layout, runs our own layout-rule check and unit tests, and then the sign-off whole on both
+configurations: `signoff run signoff/sigma_rail.toml` (the regulator) and `signoff run
+signoff/core.toml` (the drawn core). `make composite` and `make crossings` run the longer
+sweeps behind doc/composite_analysis.rst and doc/crossings.rst.
 
 The project needs `signoff`, the sign-off command installed on the design machines, with
-ngspice, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of
+ngspice, Yosys, Magic, netgen, KLayout with its Python module and the IHP SG13G2 kit under
+`$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, which CI prints after each run.
 
 The generated files are spice/trim_decoder.sp (from the RTL by scripts/decoder_netlist.py),
-spice/ladder.sp (scripts/ladder_netlist.py) and spice/sigma_rail.sp (scripts/top_netlist.py).
+spice/ladder.sp (scripts/ladder_netlist.py), spice/sigma_rail.sp with the two bench wirings in
+benches/include/ (scripts/top_netlist.py), doc/composite_table.rst (scripts/composite_sweep.py)
+and doc/crossings_table.rst (scripts/crossings.py).
 Every other netlist is hand-written. Design notes and failures met on the way are in doc/.
