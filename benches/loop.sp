@@ -2,30 +2,28 @@
 .include benches/include/sigma_rail_open.sp
 .include benches/include/sources.sp
 .include benches/include/code16.sp
-.param vref=0.6 iload=1e-3 cload=0 ti=0
+.param vref=0.6 iload=1e-3 cload=0
 
 ven en_src 0 {vdd}
 ren en_src en 1k
 xdut vin 0 vref en trim4 trim3 trim2 trim1 trim0 vout vfb inp sigma_rail_open
 
 * probe: voltage injection from vfb to inp, current injection into vfb
-vprobe vfb inp dc 0 ac {1 - ti}
-iprobe 0 vfb dc 0 ac {ti}
+vprobe vfb inp dc 0 ac 1
+iprobe 0 vfb dc 0 ac 0
 
 iload vout 0 {iload}
 cl vout 0 {cload + 1f}
 
 .control
-op
-let vout_dc = v(vout)
-alterparam ti=0
-reset
+* voltage injection first, then current injection: the probes change by alter,
+* so the circuit is loaded once
 ac dec 40 1k 1g
 let tv = -v(vfb) / v(inp)
 let a_e = mag(v(xdut.xcore.gate) / v(xdut.xcore.vgn))
 meas ac a_e_mag find a_e at=100k
-alterparam ti=1
-reset
+alter vprobe ac = 0
+alter iprobe ac = 1
 ac dec 40 1k 1g
 let iy = vprobe#branch
 let ti_ratio = (1 - iy) / iy

@@ -1,35 +1,37 @@
 * sigma-rail production trim at 1.2 V, 27 C and 1 mA, then VOUT error at the row's supply and temperature
+*
+* One circuit is loaded once: the code, the supply and the temperature change by
+* alter and option, never by reset, so that the part trimmed is the part measured
+* (a reset re-reads the netlist, and with mismatch models that can mean a new draw).
 .include spice/sigma_rail.sp
-.param vref=0.6 vsup=1.2 iout=1m b4=1 b3=0 b2=0 b1=0 b0=0 rowload=0
+.param vref=0.6
+.csparam row_vdd = {vdd}
 
-vin vin 0 {vsup}
+vin vin 0 1.2
 vrefsrc vref_src 0 {vref}
 rref vref_src vref 10k
 cref vref 0 0.5p
-ven en_src 0 {vsup}
+ven en_src 0 1.2
 ren en_src en 1k
-vt4 t4_src 0 {b4 * vsup}
-vt3 t3_src 0 {b3 * vsup}
-vt2 t2_src 0 {b2 * vsup}
-vt1 t1_src 0 {b1 * vsup}
-vt0 t0_src 0 {b0 * vsup}
+* code 16 to start with
+vt4 t4_src 0 1.2
+vt3 t3_src 0 0
+vt2 t2_src 0 0
+vt1 t1_src 0 0
+vt0 t0_src 0 0
 rt4 t4_src trim4 1k
 rt3 t3_src trim3 1k
 rt2 t2_src trim2 1k
 rt1 t1_src trim1 1k
 rt0 t0_src trim0 1k
 xdut vin 0 vref en trim4 trim3 trim2 trim1 trim0 vout sigma_rail
-iload vout 0 {iout}
-* row loads in one transient, from the 1 mA operating point: 1 mA, zero load, 10 mA,
-* with slow ramps so that the loop follows and each window is a DC point
-irow vout 0 pwl(0 {rowload * 1m} 6u {rowload * 1m} 8u 0 16u 0 18u {rowload * 10m} 26u {rowload * 10m})
-btemp temp_sense 0 v = temper
-vrow row_vdd 0 {vdd}
+* 1 mA at the operating points of the trim; in the row's transient 1 mA, then zero load,
+* then 10 mA, with 2 us ramps so that the loop follows and each window is a DC point
+* (zero load settles within about 1 us of its ramp when cold, 10 mA sooner)
+iload vout 0 pwl(0 1m 1.5u 1m 3.5u 0 7.5u 0 9.5u 10m 13.5u 10m)
 
 .control
-* declared before the first analysis, so that they outlive each reset
-let row_vdd = 0
-let row_temp = 0
+let row_temp = $temp
 let v16 = 0
 let code = 0
 let tries = 0
@@ -42,20 +44,10 @@ let bit2 = 0
 let bit1 = 0
 let bit0 = 0
 let worst = 0
-let e = 0
 let trim_code = 0
 let vout_error_pct = 0
 
-* the row's own supply and temperature
-op
-let row_vdd = v(row_vdd)
-let row_temp = v(temp_sense)
-
 * production trim: read at code 16, pick from the nominal step table, verify
-alterparam vsup = 1.2
-alterparam iout = 1m
-alterparam b4 = 1
-reset
 option temp = 27
 op
 let v16 = v(vout)
@@ -70,18 +62,16 @@ let tries = 0
 let best_code = code
 let best_err = 1
 while tries lt 2
-  let bit4 = floor(code / 16)
-  let bit3 = floor(code / 8) - 2 * floor(code / 16)
-  let bit2 = floor(code / 4) - 2 * floor(code / 8)
-  let bit1 = floor(code / 2) - 2 * floor(code / 4)
-  let bit0 = code - 2 * floor(code / 2)
-  alterparam b4 = $&bit4
-  alterparam b3 = $&bit3
-  alterparam b2 = $&bit2
-  alterparam b1 = $&bit1
-  alterparam b0 = $&bit0
-  reset
-  option temp = 27
+  let bit4 = 1.2 * floor(code / 16)
+  let bit3 = 1.2 * (floor(code / 8) - 2 * floor(code / 16))
+  let bit2 = 1.2 * (floor(code / 4) - 2 * floor(code / 8))
+  let bit1 = 1.2 * (floor(code / 2) - 2 * floor(code / 4))
+  let bit0 = 1.2 * (code - 2 * floor(code / 2))
+  alter vt4 dc = $&bit4
+  alter vt3 dc = $&bit3
+  alter vt2 dc = $&bit2
+  alter vt1 dc = $&bit1
+  alter vt0 dc = $&bit0
   op
   let err = v(vout) - 0.9
   if abs(err) lt abs(best_err)
@@ -104,29 +94,27 @@ while tries lt 2
 end
 let code = best_code
 
-* trimmed part at the row's supply and temperature, loads 0, 1 and 10 mA
-let bit4 = floor(code / 16)
-let bit3 = floor(code / 8) - 2 * floor(code / 16)
-let bit2 = floor(code / 4) - 2 * floor(code / 8)
-let bit1 = floor(code / 2) - 2 * floor(code / 4)
-let bit0 = code - 2 * floor(code / 2)
-alterparam b4 = $&bit4
-alterparam b3 = $&bit3
-alterparam b2 = $&bit2
-alterparam b1 = $&bit1
-alterparam b0 = $&bit0
-alterparam vsup = $&row_vdd
-alterparam iout = 0
-alterparam rowload = 1
-reset
+* trimmed part at the row's supply and temperature, loads 1, 0 and 10 mA
+let bit4 = row_vdd * floor(code / 16)
+let bit3 = row_vdd * (floor(code / 8) - 2 * floor(code / 16))
+let bit2 = row_vdd * (floor(code / 4) - 2 * floor(code / 8))
+let bit1 = row_vdd * (floor(code / 2) - 2 * floor(code / 4))
+let bit0 = row_vdd * (code - 2 * floor(code / 2))
+alter vt4 dc = $&bit4
+alter vt3 dc = $&bit3
+alter vt2 dc = $&bit2
+alter vt1 dc = $&bit1
+alter vt0 dc = $&bit0
+alter vin dc = $&row_vdd
+alter ven dc = $&row_vdd
 option temp = $&row_temp
 
 * A transient, because the operating point at zero load can fail when cold; it
 * starts from the 1 mA point, which converges, and each window ends settled.
-tran 20n 26u
-meas tran v_one avg v(vout) from=5u to=6u
-meas tran v_zero avg v(vout) from=15u to=16u
-meas tran v_ten avg v(vout) from=25u to=26u
+tran 20n 13.5u
+meas tran v_one avg v(vout) from=0.5u to=1.5u
+meas tran v_zero avg v(vout) from=6.5u to=7.5u
+meas tran v_ten avg v(vout) from=12.5u to=13.5u
 let worst = max(max(abs(v_one - 0.9), abs(v_zero - 0.9)), abs(v_ten - 0.9))
 let trim_code = code
 let vout_error_pct = 100 * worst / 0.9

@@ -1,15 +1,17 @@
 * sigma-rail VOUT against trim code, 1 mA, VREF 0.6 V
 .include spice/sigma_rail.sp
 .include benches/include/sources.sp
-.param vref=0.6 b4=0 b3=0 b2=0 b1=0 b0=0
+.param vref=0.6
+.csparam supply = {vdd}
 
 ven en_src 0 {vdd}
 ren en_src en 1k
-vt4 t4_src 0 {b4 * vdd}
-vt3 t3_src 0 {b3 * vdd}
-vt2 t2_src 0 {b2 * vdd}
-vt1 t1_src 0 {b1 * vdd}
-vt0 t0_src 0 {b0 * vdd}
+* the code's bits, set by alter at each step: one circuit loaded once
+vt4 t4_src 0 0
+vt3 t3_src 0 0
+vt2 t2_src 0 0
+vt1 t1_src 0 0
+vt0 t0_src 0 0
 rt4 t4_src trim4 1k
 rt3 t3_src trim3 1k
 rt2 t2_src trim2 1k
@@ -21,18 +23,17 @@ iload vout 0 1m
 .control
 let vcode = vector(32)
 let code = 0
-while code < 32
-  let bit4 = floor(code / 16)
-  let bit3 = floor(code / 8) - 2 * floor(code / 16)
-  let bit2 = floor(code / 4) - 2 * floor(code / 8)
-  let bit1 = floor(code / 2) - 2 * floor(code / 4)
-  let bit0 = code - 2 * floor(code / 2)
-  alterparam b4 = $&bit4
-  alterparam b3 = $&bit3
-  alterparam b2 = $&bit2
-  alterparam b1 = $&bit1
-  alterparam b0 = $&bit0
-  reset
+while code lt 32
+  let bit4 = supply * floor(code / 16)
+  let bit3 = supply * (floor(code / 8) - 2 * floor(code / 16))
+  let bit2 = supply * (floor(code / 4) - 2 * floor(code / 8))
+  let bit1 = supply * (floor(code / 2) - 2 * floor(code / 4))
+  let bit0 = supply * (code - 2 * floor(code / 2))
+  alter vt4 dc = $&bit4
+  alter vt3 dc = $&bit3
+  alter vt2 dc = $&bit2
+  alter vt1 dc = $&bit1
+  alter vt0 dc = $&bit0
   op
   let vcode[code] = v(vout)
   let code = code + 1

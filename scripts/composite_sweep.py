@@ -2,6 +2,7 @@
 """Runs the composite-stage benches over corners and load points and writes doc/composite_table.rst."""
 
 import argparse
+import os
 import concurrent.futures
 import re
 import shutil
@@ -100,14 +101,15 @@ def main():
     parser.add_argument("--work", default="/tmp/composite/sweep", help="run folder, outside the repository")
     parser.add_argument("--out", default=str(ROOT / "doc/composite_table.rst"))
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1),
+                        help="parallel ngspice runs, one thread each, at most the machine's cores")
     args = parser.parse_args()
 
     work = Path(args.work).resolve()
     if ROOT in work.parents or work == ROOT:
         fail("the run folder must lie outside the repository")
-    if args.jobs > 2:
-        fail("at most two ngspice processes at once")
+    if not 1 <= args.jobs <= (os.cpu_count() or 1):
+        fail("--jobs must lie between 1 and the machine's cores")
     if shutil.which("ngspice") is None:
         fail("ngspice not found")
     for corner in args.corners:

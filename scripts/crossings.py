@@ -20,7 +20,7 @@ OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
 STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 OUT = ROOT / "build" / "crossings"
 TABLE = ROOT / "doc" / "crossings_table.rst"
-MAX_JOBS = 3
+MAX_JOBS = os.cpu_count() or 1
 RUN_TIMEOUT = 3600
 
 
@@ -434,7 +434,7 @@ def write_csv(crossing_list, bench_list, results):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"parallel runs, at most {MAX_JOBS}")
+    parser.add_argument("--jobs", type=int, default=min(8, MAX_JOBS), help=f"parallel runs, at most {MAX_JOBS}")
     parser.add_argument("--parse-only", action="store_true", help="read the logs of an earlier run")
     parser.add_argument("--only", nargs="+", metavar="CROSSING", help="run these crossings and write no table")
     args = parser.parse_args()

@@ -7,7 +7,7 @@ xmb1 n2 ib_cpt VIN VIN sg13_lv_pmos w=3u l=2u ng=3             ; 3 uA, three fin
 
 * embedded gain stage
 xm5 n2 vgn VSS VSS sg13_lv_nmos w=1.5u l=2u ng=2               ; long L holds Vgs5 >= 0.25 V at ff 85 C, matches the class-AB diode
-xm6 gate n2 VIN VIN sg13_lv_pmos w=4u l=0.13u ng=1             ; short L for gm6 and a fast pass-gate pole
+xm6 gate n2 VIN VIN sg13_lv_pmos w=6u l=0.13u ng=1             ; short L for gm6 and a fast pass-gate pole; 6 um pulls the gate up fast enough after a 10-to-0 mA step
 xrz gate n2 VSS rhigh w=0.5u l=28u b=0                          ; about 85 kOhm: A_E near 5 at zero load, node-2 pole above the inner crossover
 
 * signal-dependent sink
@@ -25,10 +25,11 @@ xcgp vgp vgn cap_cmim w=25u l=25u                               ; 0.94 pF
 * stays above the crossover at zero load into 100 pF.
 xms1 ns ib_cpt VIN VIN sg13_lv_pmos w=1u l=2u ng=1             ; 1 uA copy of the bias
 xms2 ns ns VSS VSS sg13_lv_nmos w=1u l=2u ng=1                 ; long L, low threshold
-xms3 VOUT ns VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1           ; 5.2 uA at tt 27 C, 16 to 26 uA at 85 C
+xms3 VOUT ns VSS VSS sg13_lv_nmos w=11u l=0.13u ng=1           ; about 5.8 uA at tt 27 C, 18 to 29 uA at 85 C; 11 um keeps the zero-load kick under 0.23 with xcg in place
 
 * compensation
-xcvg vgn VSS cap_cmim w=50u l=50u                              ; 3.75 pF, holds vgn's share of a VOUT swing through Cm to 0.5, which ends the inner loop's limit cycle
+xcvg vgn VSS cap_cmim w=45u l=45u                              ; 3.04 pF, holds vgn's share of a VOUT swing through Cm near 0.55, which ends the inner loop's limit cycle
+xcg VOUT gate cap_cmim w=10u l=10u                             ; 0.15 pF local feedback around MP: damps the inner loop at 1 mA and 0 pF, so xcvg can be smaller and the load step faster
 xcm VOUT vgn cap_cmim w=50u l=50u                              ; 3.75 pF Miller, GBW 2 to 3 MHz with gm1 of 65 to 77 uS
 
 * disabled: gate and node 2 to VIN, sink off

@@ -46,10 +46,11 @@ XMNB5 nb4 vcn nb5 VSS sg13_lv_nmos w=0.5u l=1u
 XMNB6 nb5 vcn VSS VSS sg13_lv_nmos w=0.5u l=1u
 XMNBX vcn enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMNP  vcp nb VSS VSS sg13_lv_nmos w=1u l=2u               $ 0.25 uA
+* Two in series, not four: the room between VIN and vgp is about 0.32 V at ff and 85 C, and
+* two leave the folding source and its cascode 38 and 8 mV above saturation there, and the
+* source 12 mV at ss and -40 C (four left the cascode 57 mV into triode at ff)
 XMPP1 vcp vcp pp1 VIN sg13_lv_pmos w=0.5u l=1u
-XMPP2 pp1 vcp pp2 VIN sg13_lv_pmos w=0.5u l=1u
-XMPP3 pp2 vcp pp3 VIN sg13_lv_pmos w=0.5u l=1u
-XMPP4 pp3 vcp VIN VIN sg13_lv_pmos w=0.5u l=1u
+XMPP2 pp1 vcp VIN VIN sg13_lv_pmos w=0.5u l=1u
 XMPPX vcp en VIN VIN sg13_lv_pmos w=0.5u l=0.13u
 
 * class-AB diodes from VSS, 1 uA
