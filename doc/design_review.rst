@@ -114,10 +114,11 @@ from the schematic unless a row says extracted.
      - After the 1-to-10 mA step at 0 pF (typical corner) VOUT sat on a limit cycle near
        350 MHz, 0.59 to 1.09 V, because vgn followed VOUT almost one to one through Cm.
      - serious
-     - A 3.75 pF MIM capacitor from vgn to VSS (1.9 pF on the schematic, raised for the
-       extracted core) sets vgn's share of a VOUT swing to about 0.5
-       (failure note cpt-limit-cycle, with the screening runs). The function bench now
-       settles at every corner with 0 and 100 pF (0.13 to 0.37 %).
+     - A 3.04 pF MIM capacitor from vgn to VSS sets vgn's share of a VOUT swing near 0.55,
+       and a 0.15 pF MIM capacitor from VOUT to MP's gate damps the inner loop at 1 mA
+       (failure notes cpt-limit-cycle and load-step-extracted, with the screening runs).
+       The function bench settles at every corner with 0 and 100 pF (0.11 to 0.35 %,
+       extracted core).
      - Rows ``function_typ``, ``function_all`` and ``kick_ring`` at every corner; the
        gate break in doc/composite_analysis.
    * - RV2
@@ -149,8 +150,10 @@ from the schematic unless a row says extracted.
      - Error amplifier at ff and 85 C: the PMOS cascode about 57 mV into triode, DC gain
        47 to 49 dB.
      - moderate
-     - Not mended yet (failure note ea-ff-headroom); ``vout_trimmed`` at 10 mA carries it.
-     - benches/blocks/ea.sp at the crossings (doc/crossings); open in signoff/pending.
+     - The vcp bias is two pmos diodes in series instead of four, which leaves the source
+       and the cascode 38 and 8 mV above saturation at ff and 85 C and lifts the lowest
+       DC gain from 46.9 to 58.2 dB (failure note ea-ff-headroom, with the trials).
+     - benches/blocks/ea.sp at the crossings (doc/crossings).
    * - RV7
      - The loop and disabled benches typed the top level again with its wire loads.
      - moderate
@@ -174,19 +177,23 @@ from the schematic unless a row says extracted.
      - Phase margin at zero load into 100 pF when hot: 32.6 degrees at ff, 85 C.
      - serious
      - A standing sink on VOUT that grows with temperature (a short-channel copy of a
-       long-channel diode, 5.2 uA at tt and 27 C) keeps the output pole above the
-       crossover (failure note zero-load-margin-hot, with the attempts before it).
+       long-channel diode, 11 um wide, about 5.8 uA at tt and 27 C) keeps the output pole
+       above the crossover (failure note zero-load-margin-hot, with the attempts before
+       it). The thinnest point is now cold: 45.7 degrees at ff, -40 C, 1.32 V, zero load
+       into 100 pF (loop bench, extracted core).
      - Row ``phase_margin`` at every corner and both temperatures; ``kick_ring``.
    * - RV11
      - Wake-up at ss and 1.08 V was 2.63 us of 3 us on the schematic.
      - moderate
-     - 2.07 us with the vgn capacitor; judged on the extracted core.
+     - 2.09 us on the extracted core (wake bench, ss, 1.08 V).
      - Row ``wake_up`` on the extracted core.
    * - RV12
      - The trim bench compared with > and <, which the control language takes as
        redirection, so 7 of 180 runs gave no value.
      - serious
-     - Comparisons with gt and lt, and a nodeset of VOUT at 0.9 V for the operating points.
+     - Comparisons with gt and lt. The bench loads its circuit once and changes code,
+       supply and temperature with alter and option, so that every run ends in a value and
+       the part trimmed is the part measured; the row's loads run in one transient.
      - Row ``vout_trimmed``, every run giving a value.
    * - RV13
      - Load step at ss, -40 C, 1.32 V into 100 pF: RV1's limit cycle, read as 172 mV of

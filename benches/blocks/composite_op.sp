@@ -82,7 +82,9 @@ let gmp = @n.xdut.xcore.xpass.xmp.nsg13_lv_pmos[gm]
 let gdsp = @n.xdut.xcore.xpass.xmp.nsg13_lv_pmos[gds]
 let idsp = abs(@n.xdut.xcore.xpass.xmp.nsg13_lv_pmos[ids])
 let cgg_mp = @n.xdut.xcore.xpass.xmp.nsg13_lv_pmos[cgg] + @n.xdut.xcore.xpass.xmp.nsg13_lv_pmos[cgsol] + @n.xdut.xcore.xpass.xmp.nsg13_lv_pmos[cgdol]
-let cgd_mp = abs(@n.xdut.xcore.xpass.xmp.nsg13_lv_pmos[cgd]) + @n.xdut.xcore.xpass.xmp.nsg13_lv_pmos[cgdol]
+* xcg lies in parallel with MP's gate-drain capacitance, so it joins that term
+let cxg = @c.xdut.xcore.xcpt.xcg.c1[capacitance]
+let cgd_mp = abs(@n.xdut.xcore.xpass.xmp.nsg13_lv_pmos[cgd]) + @n.xdut.xcore.xpass.xmp.nsg13_lv_pmos[cgdol] + cxg
 
 * rest of the pass gate: M6 and M9 drains, the disable switch
 let cg_m6 = @n.xdut.xcore.xcpt.xm6.nsg13_lv_pmos[cjd] + @n.xdut.xcore.xcpt.xm6.nsg13_lv_pmos[cgdol]

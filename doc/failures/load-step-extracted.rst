@@ -62,9 +62,12 @@ damps the inner loop at 1 mA, at some cost in zero-load margin into 100 pF, whic
 wider standing sink wins back (quiescent current 49.2 uA at tt against 50).
 
 The design now has M6 at 6 um, xcvg at 3.04 pF (45 um square), xcg at 0.15 pF (10 um
-square) and xms3 at 11 um. Drawn and extracted again, the sign-off benches at the three
-corners give: undershoot 142.5 mV and overshoot 147.0 mV worst (ff, 85 C, 1.08 V), kick ring
-0.210 worst (tt, zero load into 100 pF), phase margin 45.08 degrees worst (ff, -40 C,
-1.32 V, zero load into 100 pF, about 0.4 degree less than before the change; it was already
-the thinnest point, because the standing sink is smallest when cold), quiescent current
-49.15 uA at tt.
+square) and xms3 at 11 um. Drawn and extracted again, with the error amplifier's two-diode
+cascode bias (note on the error amplifier's cascodes at ff and 85 C) in place as well, the
+sign-off benches at the three corners (``signoff sim`` of function, loop, iq, psrr, noise,
+load_step, wake, startup, disabled, kick and trim_sweep, extracted core) give an undershoot of
+142.9 mV and an overshoot of 144.2 mV worst (ff, 85 C, 1.08 V), a kick ring of 0.198 worst
+(tt, zero load into 100 pF), a phase margin of 45.7 degrees worst (ff, -40 C, 1.32 V, zero
+load into 100 pF, the thinnest point because the standing sink is smallest when cold) and
+a quiescent current of 49.6 uA at tt. The same benches with the four-diode bias read 45.1
+degrees and 49.2 uA; the two-diode bias lets M7 carry about 0.1 uA more, which M9 multiplies.

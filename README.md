@@ -9,9 +9,10 @@ The loop is a folded-cascode error amplifier driving a push-pull composite power
 (Chong, *Design of High Performance Low-Dropout Regulators for On-Chip Applications*, 2014,
 Section 4.3). The composite stage keeps the amplifier's high-impedance node apart from the
 large gate of the pass device, so a Miller capacitor of 3.75 pF compensates the loop from zero
-load to 10 mA. A 3.75 pF capacitor from the amplifier's output to ground keeps the stage's inner
-loop through that capacitor off its limit cycle, and a small standing sink on VOUT that grows
-with temperature holds the zero-load margin when hot (doc/failures, doc/composite_analysis.rst).
+load to 10 mA. A 3.04 pF capacitor from the amplifier's output to ground and 0.15 pF from VOUT
+to the pass gate keep the stage's inner loop through the Miller capacitor off its limit cycle,
+and a small standing sink on VOUT that grows with temperature holds the zero-load margin when
+hot (doc/failures, doc/composite_analysis.rst).
 
 ```
    VREF ──(10 kOhm bench source)──┐ INN
