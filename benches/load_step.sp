@@ -2,13 +2,13 @@
 .include spice/sigma_rail.sp
 .include benches/include/sources.sp
 .include benches/include/code16.sp
-.param vref=0.6
+.param vref=0.6 cload=100p
 
 ven en_src 0 {vdd}
 ren en_src en 1k
 xdut vin 0 vref en trim4 trim3 trim2 trim1 trim0 vout sigma_rail
 iload vout 0 pwl(0 0 3u 0 3.1u 10m 8u 10m 8.1u 0)
-cl vout 0 100p
+cl vout 0 {cload + 1f}
 
 .options method=gear reltol=1e-4
 .save v(vout)
@@ -29,4 +29,9 @@ cl vout 0 100p
 .meas tran end_min min v(vout) from=12u to=13u
 .meas tran settled_p2p_mv param='1000 * max(max(before_up_max - before_up_min, before_down_max - before_down_min), end_max - end_min)'
 .meas tran overshoot_mv param='1000 * (high - before_down)'
+
+* after the release the gate sits at VIN until the loop catches up, and VOUT
+* dips below its zero-load level a microsecond or two later
+.meas tran low_after min v(vout) from=8u to=13u
+.meas tran release_dip_mv param='1000 * (before_up - low_after)'
 .end

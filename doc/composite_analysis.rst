@@ -8,7 +8,7 @@ vgp) feeds the M8/M9 mirror, which pulls the gate down. Seen from the error ampl
 stage and MP together form one transistor of transconductance ``G_mp = A_E * gmp`` (Chong,
 Design of High Performance Low-Dropout Regulators for On-Chip Applications, PhD thesis, 2014,
 Section 4.3), so the regulator behaves as a two-stage amplifier with Miller compensation Cm
-from VOUT to vgn. Two more MIM capacitors act on the loop inside the stage: xcvg (3.04 pF)
+from VOUT to vgn. Two more MIM capacitors act on the loop inside the stage: xcvg (2.17 pF)
 from vgn to VSS and xcg (0.15 pF) from VOUT to MP's gate.
 
 This note redoes the thesis's small-signal analysis with the kit's operating points, puts
@@ -44,7 +44,7 @@ At each point it runs three decks:
      - The loop bench, Tian's method at INP.
 
 ``scripts/composite_table.py`` reads the printed figures and writes the table included at
-the end. The run was made on the design as it now stands, with xcvg at 3.04 pF (45 um
+the end. The run was made on the design as it now stands, with xcvg at 2.17 pF (38 um
 square), xcg at 0.15 pF (10 um square), M6 at 6 um, the standing sink xms3 at 11 um and two
 pmos diodes in the error amplifier's vcp bias (failure notes load-step-extracted and
 ea-ff-headroom). A few figures in the text (gm, gds, Rz, Cm, R1, MP's current and gate
@@ -61,11 +61,13 @@ break come from the whole circuit. Where the text gives a figure "with xcg left 
 is the same run evaluated again with xcg's capacitance taken out of cgd_mp, to show what xcg
 does to the equations.
 
-Some paragraphs compare with the previous sweep, the version of doc/composite_table.rst
-before this one in the project's history. It was run on the schematic with xcvg at 1.9 pF,
-no xcg, M6 at 4 um, an 8 um sink and four diodes in the vcp bias. Figures from other runs
-(an earlier sweep without xcvg, screening runs, the extracted core) are named where they
-appear.
+Some paragraphs compare with two earlier versions of doc/composite_table.rst in the
+project's history, both schematic runs of the same sweep. The 3.04 pF sweep is the one just
+before this, on the same design with xcvg at 3.04 pF (45 um square), so it shows what
+lowering xcvg alone does. The 1.9 pF sweep came before that, with xcvg at 1.9 pF, no xcg, M6
+at 4 um, an 8 um sink and four diodes in the vcp bias. Figures from other runs (an earlier
+sweep without xcvg, screening runs, the extracted core) are named where they appear. xcvg
+itself reads 2.17 pF at tt, 2.39 pF with wcs and 1.96 pF with bcs passives.
 
 A_E and the composite transconductance
 --------------------------------------
@@ -77,10 +79,10 @@ far above M8's. At 10 mA the gate comes down to 0.29 to 0.75 V and the ratio to 
 
 The thesis's form assumes that vgp moves with vgn. In the schematic vgp follows vgn through
 the floating pair of the class-AB control only above that pair's pole. At 100 kHz vgp moves
-by 9 to 19 % of vgn at zero load, so the pull path adds little at the loop's
+by 8 to 18 % of vgn at zero load, so the pull path adds little at the loop's
 frequencies. Solving the two node equations (node 2 and the gate, with R2, Rz and the gate's
-gds6 + gds9) with the simulated vgp ratio gives the AC result to within 6 % at every point,
-whereas the thesis's form is 1.3 to 1.65 times too high from 0 to 1 mA.
+gds6 + gds9) with the simulated vgp ratio gives the AC result to within about 6 % at every
+point, whereas the thesis's form is 1.3 to 1.65 times too high from 0 to 1 mA.
 
 .. list-table::
    :header-rows: 1
@@ -94,11 +96,11 @@ whereas the thesis's form is 1.3 to 1.65 times too high from 0 to 1 mA.
      - 5.65
      - 4.46
    * - node equations, vgp as simulated
-     - 3.78
-     - 4.16
-     - 2.75
+     - 3.77
+     - 4.15
+     - 2.74
    * - AC run, gate over vgn at 100 kHz
-     - 3.73
+     - 3.72
      - 4.08
      - 2.71
 
@@ -106,26 +108,26 @@ The fast, hot corner loses most, mainly through Rz. It is 59 kOhm there (bcs and
 against 91 kOhm at tt and 132 kOhm at ss, so gm5*Rz is 3.3 against 4.2 and 4.7. M6's own
 conductance takes little. The standing sink raises MP's zero-load current to 40 uA at ff, so
 the gate sits 0.18 V below VIN (1.14 V at 1.32 V), and M6's gds (43 uS) is 14 % of its gm
-(310 uS). The lowest A_E of each corner falls at 1 mA (2.5 at ff, 3.13 at tt and 3.29 at ss,
+(310 uS). The lowest A_E of each corner falls at 1 mA (2.49 at ff, 3.12 at tt and 3.27 at ss,
 node equations).
 
 At 10 mA M5 starves (0.54 to 3.1 uA) and the thesis's form falls to 3.0 to 3.3. The AC A_E
-rises instead, to 5.5 at ff, 12.9 at tt and 21.6 at ss, because vgp then moves several times
+rises instead, to 5.5 at ff, 12.9 at tt and 21.5 at ss, because vgp then moves several times
 as far as vgn (9.6 times at tt). A_E at 10 mA therefore meets the planned 4 or more at every
-corner. At ff it was 3.87 in the previous sweep. M6, M7 and M9 now carry 51, 9.3 and 53 uA at
+corner. At ff it was 3.87 in the 1.9 pF sweep. M6, M7 and M9 now carry 51, 9.3 and 53 uA at
 that point, against 38, 6.7 and 40 uA then.
 
 Dominant pole, gain-bandwidth, complex pair and zero
 ----------------------------------------------------
 
-With A_E from the node equations, eq. 4.5 puts the dominant pole between 16 Hz (ss, zero
-load) and 411 Hz (ff, 1 mA). At ff the previous sweep had it at 1.3 to 2.9 kHz, when the error
+With A_E from the node equations, eq. 4.5 puts the dominant pole between 16.5 Hz (ss, zero
+load) and 411 Hz (ff, 1 mA). At ff the 1.9 pF sweep had it at 1.3 to 2.9 kHz, when the error
 amplifier's pmos cascode sat in triode there. With the two-diode vcp bias R1 is 5 to 9 MOhm
 at ff in this run, against about 21 MOhm at tt and 40 MOhm at ss. The gain-bandwidth
 ``beta*gm1/(2*pi*Cm)`` is 2.07 MHz at tt, 1.25 MHz at ss and 3.03 MHz at ff, with Cm of 3.76,
-4.13 and 3.38 pF at those corners. The loop bench reads lower at zero load with 100 pF (1.27,
-0.84 and 1.95 MHz), where the complex pair lies only about four times above the crossover and
-bends it down. It reads higher at 10 mA (3.55, 1.96 and 5.26 MHz), where the ladder's
+4.13 and 3.38 pF at those corners. The loop bench reads lower at zero load with 100 pF (1.32,
+0.86 and 2.02 MHz), where the complex pair lies only about four times above the crossover and
+bends it down. It reads higher at 10 mA (3.31, 1.84 and 4.90 MHz), where the ladder's
 feed-forward capacitor raises beta above the crossover.
 
 The complex pair of eq. 4.7 is evaluated with Cp as MP's whole gate capacitance (cgg plus both
@@ -133,10 +135,10 @@ overlaps, which the PSP cgg leaves out), the M6 and M9 drains, and MP's gate-dra
 with xcg, multiplied by the gate-to-VOUT gain at the pair's own frequency. Cp is 0.82 to
 0.86 pF at zero load with 100 pF, where that gain is small and xcg adds 0.15 to 0.18 pF. It
 grows with that gain to 1.35 pF (tt, 1 mA, 0 pF) and 1.38 pF (ff, 10 mA, 0 pF), and to 1.68 pF
-at ss, 1 mA, 0 pF, where xcg is multiplied by three. That one point is over the architecture's
-1.5 pF, but there the pair lies 42 times above the gain-bandwidth. With xcg left out of Cp the
-range was 0.67 to 1.11 pF. At zero load with 100 pF the ratio of abs(p2,3) to the
-gain-bandwidth, and the loop bench's margin beside it, are:
+at ss, 1 mA, 0 pF, where xcg counts more than three times over. That one point is over the
+architecture's 1.5 pF, but there the pair lies 42 times above the gain-bandwidth. With xcg
+left out of Cp the range was 0.67 to 1.11 pF. At zero load with 100 pF the ratio of abs(p2,3)
+to the gain-bandwidth, and the loop bench's margin beside it, are:
 
 .. list-table::
    :header-rows: 1
@@ -146,30 +148,30 @@ gain-bandwidth, and the loop bench's margin beside it, are:
      - ss_1p08V_m40C
      - ff_1p32V_85C
    * - abs(p2,3), MHz
-     - 8.64
-     - 5.38
-     - 13.1
+     - 8.63
+     - 5.37
+     - 13.0
    * - abs(p2,3) / gain-bandwidth
      - 4.17
-     - 4.30
-     - 4.32
+     - 4.29
+     - 4.31
    * - loop bench margin at INP, degrees
-     - 51.0
-     - 57.2
-     - 53.2
+     - 52.0
+     - 58.7
+     - 53.8
    * - gate break, last crossing, degrees
-     - 48.4
-     - 53.1
-     - 49.7
+     - 49.4
+     - 54.4
+     - 50.6
 
-The ratios lie close together (4.17 to 4.32), all well above the 2.8 that the architecture asks
-for, and so do the margins (51.0 to 57.2 degrees), with the lowest of each at tt. Counting xcg
-takes about a tenth off the ratio (4.65, 4.84 and 4.77 with xcg left out of Cp). Here the outer
-loop sets the gate break's crossing, and the gate break reads 2.6 to 4.1 degrees below the loop
+The ratios lie close together (4.17 to 4.31), all well above the 2.8 that the architecture asks
+for, and so do the margins (52.0 to 58.7 degrees), with the lowest of each at tt. Counting xcg
+takes about a tenth off the ratio (4.65, 4.83 and 4.77 with xcg left out of Cp). Here the outer
+loop sets the gate break's crossing, and the gate break reads 2.6 to 4.3 degrees below the loop
 bench. At every load of 0.1 mA or more the ratio is 7.6 or more and the loop bench shows
-71.5 degrees or more, so zero load with 100 pF is the case that sets Cm, as the thesis says.
+72.8 degrees or more, so zero load with 100 pF is the case that sets Cm, as the thesis says.
 The zero of eq. 4.3 is a right-half-plane zero at 62 to 142 MHz at zero load (Cm over gmp*A_E
-dominates) and a left-half-plane zero at 313 MHz to 2 GHz from 1 mA on, as in the thesis's two
+dominates) and a left-half-plane zero at 311 MHz to 2 GHz from 1 mA on, as in the thesis's two
 cases. At 0.1 mA it lies above 1 GHz, on either side. It lies well above the crossover at every
 point.
 
@@ -179,25 +181,28 @@ The inner loop
 Above a few kHz Cm ties vgn to VOUT, so the composite stage sees its own output. The loop
 VOUT, Cm, vgn, composite stage, MP, VOUT has a gain of ``k * A_E(s) * gmp * Zout(s)``, with
 ``k = Cm / (Cm + C_vgn)`` and Zout the load, Cout and MP's gds in parallel. Below the output
-pole its gain A_in0 is 2.7 to 38. Above it the loop falls as ``k * A_E * gmp / (2*pi*CL)`` and
+pole its gain A_in0 is 3.1 to 44. Above it the loop falls as ``k * A_E * gmp / (2*pi*CL)`` and
 crosses 0 dB where the pass-gate pole (gm6 over Cp, 7.7 to 76 MHz), node 2's pole (111 to
 245 MHz) and the mirror pole of M8 (110 to 640 MHz) have already taken their phase. The
 crossover rises with gmp. The gate break's lowest margins are at 1 and 10 mA with 0 pF at tt
-and ff (28.3 to 35.2 degrees), and at 0.1 mA with 0 pF at ss (41.9 degrees at 23.9 MHz).
+and ff (21.2 to 29.0 degrees), and at 0.1 and 1 mA with 0 pF at ss (37.4 degrees at 26.4 MHz
+and 37.8 degrees at 51.1 MHz).
 
 The table's model solves node 2 and the gate at each frequency with vgp following vgn and the
 pull current lagging by the mirror pole. From 0.1 mA on with 0 pF it puts the crossover within
-17 % of the gate break's last crossing, below it at seven of the nine points (by 6 to 17 %) and
-above it at 0.1 mA at tt and ff (by 6 and 17 %). With xcg left out of Cp it read 5 to 22 % high
-at every one of them, so most of that excess was xcg's load on the gate. Its margins are only a
-guide (tt, 1 mA, 0 pF: 7.4 degrees in the model, 28.3 in the gate break), because the model
+17 % of the gate break's last crossing, below it at seven of the nine points (by 7 to 17 %) and
+above it at 0.1 mA at tt and ff (by 3 and 12 %). With xcg left out of Cp it reads 4 to 19 % high
+at every one of them, so most of that excess is xcg's load on the gate. Its margins are only a
+guide (tt, 1 mA, 0 pF: 3.8 degrees in the model, 22.3 in the gate break), because the model
 misses the floating pair and takes MP's gate-drain capacitance and xcg only as a load on the
 gate, with the magnitude of MP's gain onto VOUT but not its phase. Its gain from vgn to the
-gate at 350 MHz differs from the AC run by up to a factor of 17 (ss, 1 mA, 0 pF: 0.050 against
-0.82). The AC figure is the gate over vgn in the closed loop, so it also carries the part of
-VOUT's swing that reaches the gate through MP's gate-drain capacitance and through xcg. It went
-from 0.15 to 0.49 in the previous sweep to 0.38 to 0.94 in this one. The model's figure went
-the other way, from 0.06 to 0.55 to 0.05 to 0.45, because in the model xcg only loads the gate.
+gate at 350 MHz differs from the AC run by up to a factor of 14 (ss, 1 mA, 0 pF: 0.050 against
+0.71). The AC figure is the gate over vgn in the closed loop, so it also carries the part of
+VOUT's swing that reaches the gate through MP's gate-drain capacitance and through xcg. That
+part is taken per volt on vgn, so it goes as 1/k and shrinks as xcvg comes down. The AC figure
+was 0.15 to 0.49 in the 1.9 pF sweep (no xcg), 0.38 to 0.94 in the 3.04 pF sweep and is 0.30
+to 0.81 in this one. The model's figure went from 0.06 to 0.55 in the 1.9 pF sweep to 0.05 to
+0.45 in both later ones, because in the model xcg only loads the gate and k does not enter.
 
 .. list-table::
    :header-rows: 1
@@ -207,27 +212,30 @@ the other way, from 0.06 to 0.55 to 0.05 to 0.45, because in the model xcg only 
      - ss_1p08V_m40C
      - ff_1p32V_85C
    * - 1 mA, 0 pF
-     - 78.2 MHz, 28.3 deg
-     - 46.8 MHz, 43.5 deg
-     - 92.2 MHz, 35.2 deg
+     - 85.2 MHz, 22.3 deg
+     - 51.1 MHz, 37.8 deg
+     - 101 MHz, 29.0 deg
    * - 10 mA, 0 pF
-     - 163 MHz, 29.7 deg
-     - 131 MHz, 53.5 deg
-     - 185 MHz, 28.3 deg
+     - 176 MHz, 23.1 deg
+     - 143 MHz, 47.0 deg
+     - 201 MHz, 21.2 deg
    * - 10 mA, 100 pF
-     - 91 MHz, 41.4 deg
-     - 80.7 MHz, 59.2 deg
-     - 89.8 MHz, 47.4 deg
+     - 100 MHz, 34.4 deg
+     - 90.1 MHz, 50.7 deg
+     - 100 MHz, 41.1 deg
 
-An earlier run of the same sweep on cpt without xcvg (schematic) had vgn following VOUT with
-k of 0.97 to 0.99 (C_vgn of 64 to 89 fF). Its last crossings were 123 MHz at -3.7 degrees
-(tt, 1 mA, 0 pF) and 243 MHz at -8.9 degrees (tt, 10 mA, 0 pF), where the model gave 10 and
+An earlier run of the same sweep on cpt without xcvg (schematic) had vgn following VOUT with k
+of 0.97 to 0.99 (C_vgn of 64 to 89 fF). Its last crossings were 123 MHz at -3.7 degrees (tt,
+1 mA, 0 pF) and 243 MHz at -8.9 degrees (tt, 10 mA, 0 pF), where the model gave 10 and
 37 degrees. The first review of the landed design saw small kicks at 10 mA settle, so a margin
 read from the last crossing of a loop cut at the gate is best confirmed by a kick in the time
-domain. With 1.9 pF the previous sweep had k of 0.65 and every gate-break margin positive, down
-to 7.3 degrees (ff, 10 mA, 0 pF) and 12.6 degrees (tt, 1 mA, 0 pF). With 3.04 pF, k is 0.545
-to 0.548 at every corner and load (C_vgn of 2.8 to 3.4 pF), and the lowest gate-break margin
-is 28.3 degrees.
+domain. The 1.9 pF sweep had k of 0.65 and every gate-break margin positive, down to
+7.3 degrees (ff, 10 mA, 0 pF) and 12.6 degrees (tt, 1 mA, 0 pF). The 3.04 pF sweep had k of
+0.545 to 0.548 and a lowest gate-break margin of 28.3 degrees. With 2.17 pF, k is 0.624 to
+0.628 at every corner and load (C_vgn of 2.0 to 2.5 pF), and the lowest gate-break margin is
+21.2 degrees (ff, 10 mA, 0 pF), with 22.3 degrees at tt, 1 mA, 0 pF. k is now close to that of
+the 1.9 pF sweep, yet the margins at those two points are about 10 and 14 degrees higher. That
+is what xcg, the 6 um M6, the wider sink and the vcp bias bought together.
 
 xcg acts on MP alone. A VOUT swing reaches MP's gate straight through it and moves the gate in
 the direction that turns MP's current against the swing, so it is a local shunt feedback from
@@ -235,28 +243,36 @@ MP's drain to its gate. Seen from the composite stage, xcg sits on the gate mult
 gain onto VOUT, and the current that the stage must deliver for a given MP current grows with
 frequency. MP's effective transconductance therefore falls at high frequency, and with it the
 inner loop's gain where it crossed before. In the table this is the Miller term of Cp. At 1 and
-10 mA with 0 pF, xcg adds 0.25 to 0.7 pF to the gate, the gate pole drops by a fifth to a third
-(tt, 1 mA, 0 pF: 22.5 MHz against 31 MHz with xcg left out of Cp) and the model's crossover by
-14 to 21 %. At low frequency xcg's admittance is small against the gate node's and it does
-nothing. The comparison of the two sweeps (28.3 against 12.6 degrees at tt, 1 mA, 0 pF) carries
-every change at once, xcvg included. The trials of the failure note load-step-extracted
-separate xcg. On the extracted netlist with M6 at 6 um and xcvg at 3.04 pF, the kick ring at
-tt, 1 mA, 0 pF was 0.30. With 0.22 pF from VOUT to the gate it was 0, and so it was with
-0.15 pF and the 11 um sink.
+10 mA with 0 pF, xcg adds 0.3 to 0.65 pF to the gate at the model's crossover, the gate pole
+drops by a fifth to a third (tt, 1 mA, 0 pF: 22.5 MHz against 31 MHz with xcg left out of Cp)
+and the model's crossover by 13 to 20 %. At low frequency xcg's admittance is small against the
+gate node's and it does nothing. The sweeps compared (22.3 degrees at tt, 1 mA, 0 pF here,
+28.3 in the 3.04 pF sweep and 12.6 in the 1.9 pF sweep) carry every change at once. The trials
+of the failure note load-step-extracted separate xcg. On the extracted netlist with M6 at 6 um
+and xcvg at 3.04 pF, the kick ring at tt, 1 mA, 0 pF was 0.30. With 0.22 pF from VOUT to the
+gate it was 0, and so it was with 0.15 pF and the 11 um sink. With xcg in place, xcvg could
+then come down further. At 2.4 and 1.94 pF the extracted kick at ss, 1 mA, 0 pF rang at only
+0.048 and 0.099, against 0 with 3.04 pF.
 
 The cost is at zero load into 100 pF. There MP's gain onto VOUT is small, so xcg adds its plain
-capacitance to Cp and pulls abs(p2,3) down, by 9 to 11 % in this sweep (tt 8.64 MHz against
-9.64 MHz with xcg left out of Cp). In the same extracted trials the kick ring at tt, zero load
+capacitance to Cp and pulls abs(p2,3) down, by 10 to 11 % in this sweep (tt 8.63 MHz against
+9.62 MHz with xcg left out of Cp). In the same extracted trials the kick ring at tt, zero load
 into 100 pF, read 0.229 with 0.22 pF and the sink still at 10 um, just under the bound of 0.23.
 With 0.15 pF and the sink at 11 um it read 0.212, because the wider sink raises MP's zero-load
-current, and with it gmp and abs(p2,3). Drawn and extracted again, with the error amplifier's
-two-diode cascode bias in place as well, the design gives a kick ring of 0.198 at worst (tt,
-zero load into 100 pF) and a phase margin of 45.7 degrees at worst (ff, -40 C, 1.32 V, zero
-load into 100 pF, where the standing sink is smallest), with 142.9 mV of undershoot and
-144.2 mV of overshoot at worst (ff, 85 C, 1.08 V) and 49.6 uA of quiescent current at tt
-(load-step-extracted). In this schematic sweep the loop bench at zero load into 100 pF reads
-51.0, 57.2 and 53.2 degrees at tt, ss and ff, against 50.1, 58.4 and 49.5 in the previous
-sweep, with every change in between.
+current, and with it gmp and abs(p2,3).
+
+Drawn and extracted with the error amplifier's two-diode cascode bias as well, the design with
+xcvg at 3.04 pF met the load step at ff, 85 C, 1.08 V (142.9 mV under, 144.2 mV over) but missed
+it at ss, 85 C, 1.08 V (157.3 and 155.6 mV), a point that the specification's rows had never
+run. Lowering xcvg helped both the step and the zero-load kick. The extracted trials read a
+kick ring at tt, zero load into 100 pF, of 0.198, 0.192 and 0.186 with 3.04, 2.4 and 1.94 pF.
+With 2.17 pF, drawn and extracted, the design gives 136.7 mV of undershoot and 143.4 mV of
+overshoot at worst over -40 to 85 C into 100 pF (ss, 85 C, 1.08 V), a kick ring of 0.189 at
+worst (tt, zero load into 100 pF), a phase margin of 46.3 degrees at worst (ff, -40 C, 1.32 V,
+zero load into 100 pF, where the standing sink is smallest) and 49.6 uA of quiescent current
+at tt (load-step-extracted). In this schematic sweep the loop bench at zero load into 100 pF
+reads 52.0, 58.7 and 53.8 degrees at tt, ss and ff, against 51.0, 57.2 and 53.2 in the 3.04 pF
+sweep (xcvg alone changed) and 50.1, 58.4 and 49.5 in the 1.9 pF sweep.
 
 Why a large step locks into a limit cycle
 -----------------------------------------
@@ -264,7 +280,7 @@ Why a large step locks into a limit cycle
 At the standing currents the inner loop's gain at 350 MHz is well below one. At tt, 10 mA, 0 pF
 the model gives a gain of 0.29 from vgn to the gate (0.38 with xcg left out of Cp), gmp is
 about 69 mS and Zout is about 16 Ohm (25.9 pF beside MP's gds and the load), so the loop gain
-there is about ``k * 0.29 * 1.15``, or 0.18 with k of 0.55. The AC run's 0.45 is not used here,
+there is about ``k * 0.29 * 1.15``, or 0.21 with k of 0.63. The AC run's 0.35 is not used here,
 because it carries the VOUT coupling through xcg. A large step moves every current in the stage
 at once. In the limit cycle of the failure note cpt-limit-cycle (schematic transient, before
 xcvg) M7 ran up to about 100 uA and M9 to five times that, so gm9 and gm6 rise many times over,
@@ -273,10 +289,11 @@ and the gate and mirror poles move up with them while Cp grows far less. The sta
 loop gain passes one. The gain grows with the swing, so a small kick decays while a large one
 builds up until MP cuts off and M6 or M9 saturates, which is the limit cycle seen near 350 MHz.
 
-The cure works at the loop's gain at hundreds of MHz. A smaller k (xcvg) scales the whole loop
-by 0.55. xcg lowers MP's effective transconductance near the crossing, which the model sees as
-a larger Cp and a lower gate pole. A smaller pull-path gain or peak current limits how far the
-gate and mirror poles move in a swing. More gm6 or less Cp moves the gate pole up for good.
+The cure works at the loop's gain at hundreds of MHz. xcvg sets k, which scales the whole loop
+(0.63 with 2.17 pF). xcg lowers MP's effective transconductance near the crossing, which the
+model sees as a larger Cp and a lower gate pole. A smaller pull-path gain or peak current
+limits how far the gate and mirror poles move in a swing. More gm6 or less Cp moves the gate
+pole up for good.
 
 Levers and their cost
 ---------------------
@@ -297,7 +314,7 @@ For the zero-load margin into 100 pF, abs(p2,3) goes as the square root of ``gmp
        MP's zero-load current is 16 uA at tt, 9.6 uA at ss and 40 uA at ff. It also lowers
        the gate at ff, which leaves M6 its headroom.
      - Raises the inner loop's crossover at zero load only, where the gate break gives
-       48.4 degrees or more. Costs quiescent current, 49.6 uA at tt of the 50 uA limit
+       49.4 degrees or more. Costs quiescent current, 49.6 uA at tt of the 50 uA limit
        (extracted core, load-step-extracted).
    * - gm6 (M6/M9 current)
      - Square root of gm6 at best. At ff M6 already carries 27 uA at zero load, and its gds
@@ -314,26 +331,27 @@ For the zero-load margin into 100 pF, abs(p2,3) goes as the square root of ``gmp
      - The ratio grows with Cm because the gain-bandwidth falls with it. A screening run of
        the loop bench before the standing sink (schematic, failure note zero-load-margin-hot)
        gave 36.8 against 31.2 degrees at ff and 85 C with 5 pF. The loop's crossover at zero
-       load into 100 pF is already 0.84 to 1.95 MHz.
+       load into 100 pF is already 0.86 to 2.02 MHz.
      - With xcvg in place a larger Cm raises k and with it the inner loop's gain. No current,
        but it costs supply rejection and wake-up time.
    * - Cm to vgn ratio (xcvg)
      - Little. Earlier runs of this sweep, before the standing sink (schematic), gave 1 to 5
        degrees less with 1.9 pF than without it (ff 32.6 to 31.2, tt 48.1 to 44.3, ss 63.0 to
-       57.9).
-     - Scales the inner loop by k, 0.55 with 3.04 pF. No current, but a larger xcvg slows the
-       fast path of a load step. With 3.75 pF the extracted core missed 150 mV at ff, 85 C,
-       1.08 V (151.4 mV under, 160.5 mV over, load-step-extracted).
+       57.9). Going from 3.04 to 2.17 pF gained 0.6 to 1.5 degrees on the loop bench.
+     - Scales the inner loop by k, 0.63 with 2.17 pF. No current, but a larger xcvg slows the
+       fast path of a load step. The extracted core missed 150 mV with 3.75 pF at ff, 85 C,
+       1.08 V (151.4 mV under, 160.5 mV over) and with 3.04 pF at ss, 85 C, 1.08 V (157.3 mV
+       under, 155.6 mV over, load-step-extracted).
    * - VOUT to gate (xcg)
      - Lowers it, since xcg adds 0.15 to 0.18 pF to Cp at zero load, about a tenth off the
        ratio (4.17 against 4.65 at tt with xcg left out of Cp). The wider sink wins it back
        (kick ring at tt, zero load into 100 pF, 0.229 with 0.22 pF and 0.212 with 0.15 pF
        and the 11 um sink, extracted trials in load-step-extracted).
      - Lowers MP's effective transconductance near the inner crossover, which let xcvg come
-       down from 3.75 to 3.04 pF. No current.
+       down from 3.75 to 2.17 pF. No current.
    * - Pull path gain (M9/M8, M7)
-     - Almost none, because vgp follows vgn by only 9 to 19 % at zero load at 100 kHz.
-     - Makes about a fifth of A_E at hundreds of MHz (A_E hf 4.74 against 3.78 at tt, zero
+     - Almost none, because vgp follows vgn by only 8 to 18 % at zero load at 100 kHz.
+     - Makes about a fifth of A_E at hundreds of MHz (A_E hf 4.74 against 3.77 at tt, zero
        load), and sets the peak sink current in a swing. Costs nothing, but the push-pull peak
        must stay at 50 uA or more.
 

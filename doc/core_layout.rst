@@ -4,7 +4,7 @@ Core layout
 The core (error amplifier, composite power transistor and pass device) is drawn by one
 KLayout script from the kit's PCells. Every device size sits in one table at the top of the
 script, copied from the schematic, so a resized device is a one-line edit and the rows and
-routing follow. The cell measures 133.2 um x 191.0 um (25,441 um2), of which 21,321 um2 is
+routing follow. The cell measures 133.2 um x 191.8 um (25,548 um2), of which 21,569 um2 is
 MIM capacitance.
 
 .. image:: core_layout.png
@@ -62,7 +62,7 @@ undershoot at the slow corner and 1.08 V.
 MIM.g allows at most 5625 um2 in one MIM device, so the 25 pF xcout is four units of
 65 um x 65 um in parallel (the same total area, which LVS compares). Their bottom plates are
 one Metal5 sheet on VSS that covers all the transistors, and TopMetal1 straps join the top
-plates. xcgp, xcvg and xcm sit in a row above, smallest first, each plate reaching its
+plates. xcg, xcgp, xcvg and xcm sit in a row above, smallest first, each plate reaching its
 net's spine through a Via4 and Via3 stack and a Metal3 run.
 
 The ports (VIN, VSS, inp, inn, VOUT, ib_ea, ib_cpt, en, enb) and the probed nets vgn, vgp
@@ -71,8 +71,10 @@ and gate are labelled on their Metal4 spines in the top cell.
 Verification
 ------------
 
-All results below come from one sign-off run of the core configuration (signoff 1.6c,
-verdict PASS), on the extracted layout with the other blocks simulated as schematics.
+The checks below come from one sign-off run of the core configuration
+(``signoff run signoff/core.toml``, signoff 1.6c, verdict PASS), on the extracted layout
+with the other blocks simulated as schematics. The extraction carries wiring capacitance
+only; wire resistance is not extracted.
 
 .. list-table::
    :header-rows: 1
@@ -83,16 +85,18 @@ verdict PASS), on the extracted layout with the other blocks simulated as schema
    * - DRC
      - No violation in the kit's KLayout decks (main deck and maximal rule set)
    * - LVS
-     - 62 devices and 9 ports match (Magic extraction, netgen)
+     - 61 devices and 9 ports match (Magic extraction, netgen)
    * - Latch-up and wide-metal rules
-     - The project's own rule script finds no LU.b or wide-metal violation, worst tie
-       distance 9.18 um
+     - The project's own rule script (``make rules``) finds no LU.b or wide-metal violation,
+       worst tie distance 12.18 um
    * - Wiring capacitance
-     - 1516 fF in all, 74 fF on the pass gate, 170 fF on vgn
+     - 1545 fF in all, 98 fF on the pass gate, 178 fF on vgn
    * - Planted fault
      - The pair unit wired to the wrong gate fails LVS (XM1 24 um, XM2 40 um)
 
-Undershoot and overshoot for 0 to 10 mA and back in 100 ns into 100 pF (limit 150 mV each):
+Undershoot and overshoot for 0 to 10 mA and back in 100 ns into 100 pF (limit 150 mV each),
+from ``signoff sim signoff/sigma_rail.toml load_step`` at the three corners on the extracted
+core, each corner at its own temperature:
 
 .. list-table::
    :header-rows: 1
@@ -104,30 +108,30 @@ Undershoot and overshoot for 0 to 10 mA and back in 100 ns into 100 pF (limit 15
      - Overshoot (mV)
    * - tt, 27 C
      - 1.08 V
-     - 107.0
-     - 115.1
+     - 113.0
+     - 114.2
    * - tt, 27 C
      - 1.32 V
-     - 88.5
-     - 100.5
+     - 95.9
+     - 99.4
    * - ss, -40 C
      - 1.08 V
-     - 116.1
-     - 98.0
+     - 117.6
+     - 100.1
    * - ss, -40 C
      - 1.32 V
-     - 85.6
-     - 81.7
+     - 96.4
+     - 81.2
    * - ff, 85 C
      - 1.08 V
-     - 120.3
-     - 139.5
+     - 124.7
+     - 132.3
    * - ff, 85 C
      - 1.32 V
-     - 105.1
-     - 128.8
+     - 107.8
+     - 124.3
 
-The fast corner at 1.08 V is the worst case. The schematic gives 108.8 mV and 134.4 mV
-there (signoff sim, schematic), so the layout costs about 12 mV of undershoot and 5 mV of
-overshoot. At the slow corner and 1.08 V the schematic gives 95.6 mV of undershoot, so the
-layout costs 20 mV there.
+Over -40, 27 and 85 C at every corner the worst case is slow devices at 85 C and 1.08 V,
+136.7 mV and 143.4 mV (the project's own rows ``load_undershoot_all`` and
+``load_overshoot_all``). The history of these figures is in the failure note on the load
+step missed on the extracted core.

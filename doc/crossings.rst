@@ -30,7 +30,7 @@ A run fails the script when ngspice returns an error, an analysis aborts, an ope
 not found, or a figure that the bench prints is missing or not a finite number. The run of
 record had no such failure. Its count of runs and its minutes are in the first lines of the
 table and at the end of the script's printout, which also lists every budget missed (110 runs
-in 8.9 minutes, eight at a time)::
+in 7.0 minutes, eight at a time)::
 
     python3 scripts/crossings.py
 
@@ -146,31 +146,44 @@ loop past the switch. The disabled ladder draws 0.035 uA at most.
 output settles 1.1 ns after its input edge (slow devices at 1.08 V), far inside the 10 ns
 virtual clock.
 
-**Wake-up.** The whole regulator wakes within 0.46 to 1.74 us of EN against the 3 us budget,
+**Wake-up.** The whole regulator wakes within 0.62 to 2.08 us of EN against the 3 us budget,
 and VOUT settles at 0.897 to 0.901 V. It is slowest where it is cold and the bias current is
-low (0.88 to 1.74 us at -40 C, 0.46 to 1.13 us at 85 C). The slowest crossing is slow_cold
-(1.74 us, bias current 0.58 uA), followed by ff devices with wcs passives at 1.08 V and -40 C
-(1.62 us, 0.68 uA). The inrush peaks at 8.2 to 27.2 mA, highest at -40 C with slow devices and
-fast passives at 1.32 V. These figures are the whole regulator on the schematic with estimated
-wire loads. The sign-off row ``wake_up`` itself is judged on the extracted core at the three
-sign-off corners.
+low (1.09 to 2.08 us at -40 C, 0.62 to 1.28 us at 85 C). The slowest crossing is slow_cold
+(2.08 us, bias current 0.58 uA), followed by ff devices with wcs passives at 1.08 V and -40 C
+(1.80 us, 0.68 uA). The inrush peaks at 7.5 to 25.3 mA, highest at -40 C with slow devices and
+fast passives at 1.32 V.
+
+After EN, VOUT first leaps about two thirds of the way within 0.2 us, and the ea then slews Cm
+for the rest. Every wake-up is 0.12 to 0.34 us longer than in the run with xcvg at 3.04 pF
+(slow_cold 1.74 us then). The typical deck run once more with xcvg put back to 3.04 pF gives
+0.96 us against 1.13 us. There VOUT reaches 0.66 V in the first 0.2 us against 0.58 V with
+2.17 pF, and both then climb at about 0.5 V/us, close to the rate of the ea's slew estimate
+above. Most likely the larger share of VOUT's rise that now reaches vgn through Cm (k of 0.63
+against 0.55, doc/composite_analysis) turns MP down sooner and ends the leap lower. These
+figures are the whole regulator on the schematic with estimated wire loads. The sign-off row
+``wake_up`` itself is judged on the extracted core at the three sign-off corners, where it
+reads 2.43 us at worst (ss, 1.08 V).
 
 **Load kick.** At zero load with 0 pF the regulator does not ring at any crossing (ring_ratio
-0), and at 10 mA it stays at 0.059 or less with either load capacitor. The first dip for the
-20 uA kick at 0 pF is 8.4 to 13.5 mV. Zero load into 100 pF is the thin case, as in
-doc/composite_analysis. It reads 0.167 at typical and 0.06 to 0.13 at the crossings with ff
-devices or wcs passives, but 0.19 to 0.226 with slow devices and fast passives, and the worst
-(1.08 V and -40 C) lies just under the 0.23 bound. That is most likely a pairing that no
+0), and at 10 mA it stays at 0.063 or less with either load capacitor. The first dip for the
+20 uA kick at 0 pF is 7.5 to 12.3 mV. Zero load into 100 pF is the thin case, as in
+doc/composite_analysis. It reads 0.156 at typical and 0.05 to 0.11 at the crossings with ff
+devices or wcs passives, but 0.18 to 0.214 with slow devices and fast passives, and the worst
+(1.08 V and -40 C) lies 0.016 under the 0.23 bound. That is most likely a pairing that no
 sign-off corner makes. The slow devices keep gm6 and gmp, and with them abs(p2,3), low, while
 the fast passives give a smaller Cm and a larger bias current, and so a higher gain-bandwidth.
-The first run of these crossings, before the standing sink (failure notes zero-load-margin-hot
-and load-step-extracted), read 0.28 at typical and up to 0.42 at 85 C.
+Lowering xcvg from 3.04 to 2.17 pF took 0.004 to 0.016 off every kick at zero load into 100 pF
+(0.226 before at the worst crossing) and added at most 0.005 to the kicks at 10 mA, in line
+with the composite sweep's margins. The first run of these crossings, before the standing sink
+(failure notes zero-load-margin-hot and load-step-extracted), read 0.28 at typical and up to
+0.42 at 85 C.
 
 Open items
 ----------
 
 The run of record misses three budgets, all of them block budgets of the error amplifier. The
-whole regulator's rows in the table (the kick and the wake-up) are met at every crossing.
+whole regulator's rows in the table are met at every crossing, the kick with 0.214 at worst
+against 0.23 and the wake-up with 2.08 us at worst against 3 us.
 
 .. list-table:: Budgets missed
    :header-rows: 1
@@ -183,53 +196,57 @@ whole regulator's rows in the table (the kick and the wake-up) are met at every 
    * - ea slew estimate, 1 us
      - typical
      - 1.160 us
-     - wake 0.962 us
+     - wake 1.133 us
    * - ea slew estimate, 1 us
      - slow_cold
      - 1.895 us
-     - wake 1.735 us
+     - wake 2.075 us
    * - ea slew estimate, 1 us
      - fast_mos_slow_passives_1p08V_m40C
      - 1.882 us
-     - wake 1.624 us
+     - wake 1.801 us
    * - ea slew estimate, 1 us
      - fast_mos_slow_passives_1p08V_85C
      - 1.180 us
-     - wake 1.128 us
+     - wake 1.275 us
    * - ea slew estimate, 1 us
      - fast_mos_slow_passives_1p32V_m40C
      - 1.696 us
-     - wake 1.248 us
+     - wake 1.453 us
    * - ea slew estimate, 1 us
      - fast_mos_slow_passives_1p32V_85C
      - 1.085 us
-     - wake 0.919 us
+     - wake 1.069 us
    * - ea slew estimate, 1 us
      - slow_mos_fast_passives_1p08V_m40C
      - 1.471 us
-     - wake 1.214 us
+     - wake 1.429 us
    * - ea slew estimate, 1 us
      - slow_mos_fast_passives_1p32V_m40C
      - 1.277 us
-     - wake 0.875 us
+     - wake 1.087 us
    * - ea saturation margin, 0 mV
      - fast_hot_low
      - XMNC2 -2 mV
-     - kick 0.108 (zero load, 100 pF), wake 0.697 us
+     - kick 0.104 (zero load, 100 pF), wake 0.813 us
    * - ea saturation margin, 0 mV
      - fast_mos_slow_passives_1p08V_85C
      - XMNC2 -2 mV
-     - kick 0.064 (zero load, 100 pF), wake 1.128 us
+     - kick 0.057 (zero load, 100 pF), wake 1.275 us
    * - ea class-AB control, 2 uA at typical
      - typical
      - 2.18 uA
      - quiescent current 49.6 uA of 50 (extracted core)
 
-* ea slew for wake-up. At each of the eight crossings the wake bench's whole wake-up, bias
-  start and loop settling included, is shorter than the ea's estimated slew alone, so the
-  estimate overstates the slew. The wake-up keeps at least 1.26 us of its 3 us, so the whole
+* ea slew for wake-up. The estimate is the time to slew Cm over the whole 0.6 V, and at
+  typical the wake bench shows the ea slewing at about that rate. The whole wake-up is shorter
+  than the estimate at six of the eight crossings only because VOUT's first leap covers part of
+  the way. With the smaller leap of the 2.17 pF design it is now longer at two of them,
+  slow_cold (2.075 against 1.895 us) and ff devices with wcs passives at 1.08 V and 85 C (1.275
+  against 1.180 us). The wake-up still keeps at least 0.92 us of its 3 us, so the whole
   regulator's row is not affected on the schematic. The slowest crossing, slow_cold, is the
-  sign-off slow corner, where the ``wake_up`` row is judged on the extracted core.
+  sign-off slow corner, where the ``wake_up`` row is judged on the extracted core and reads
+  2.43 us, 0.57 us inside the budget.
 * ea cascode at ff, 85 C and 1.08 V. XMNC2 sits 2 mV inside its saturation voltage with either
   passive corner, and the gain there is 58.2 dB, the lowest of the crossings. The kick and the
   wake-up at both crossings are well inside their bounds. The sign-off fast corner is at
@@ -239,12 +256,12 @@ whole regulator's rows in the table (the kick and the wake-up) are met at every 
   current is met (49.6 uA of 50 at tt, extracted core, failure note load-step-extracted), but
   only 0.4 uA is left.
 
-The kick at zero load into 100 pF reads 0.226 with slow devices and fast passives at 1.08 V
-and -40 C, 0.004 under the bound on the schematic. On the extracted core the same kick read
-0.198 at tt (load-step-extracted) against 0.167 here, so we ran that crossing once on the
+The kick at zero load into 100 pF reads 0.214 with slow devices and fast passives at 1.08 V
+and -40 C, 0.016 under the bound on the schematic. On the extracted core the same kick reads
+0.189 at tt (load-step-extracted) against 0.156 here, so we ran that crossing once on the
 extracted core as well: the sign-off kick deck of the ss corner (zero load, 100 pF, 1.08 V,
 -40 C, extracted core) with the rppd, MIM and HBT libraries switched from wcs to bcs. It rings
-at 0.257, over the 0.23 bound, which is a phase margin of about 42 degrees. Fast MIM
-capacitors shrink Cm and fast rppd raises the bias currents and with them gm1, so the
-gain-bandwidth rises, while the standing sink that holds the output pole at zero load is at
-its smallest when cold. This case is open in signoff/pending.
+at 0.247 (0.257 before xcvg came down to 2.17 pF), over the 0.23 bound, a phase margin of
+about 43 degrees. Fast MIM capacitors shrink Cm and fast rppd raises the bias currents and
+with them gm1, so the gain-bandwidth rises, while the standing sink that holds the output pole
+at zero load is at its smallest when cold. This case is open in signoff/pending.

@@ -114,11 +114,11 @@ from the schematic unless a row says extracted.
      - After the 1-to-10 mA step at 0 pF (typical corner) VOUT sat on a limit cycle near
        350 MHz, 0.59 to 1.09 V, because vgn followed VOUT almost one to one through Cm.
      - serious
-     - A 3.04 pF MIM capacitor from vgn to VSS sets vgn's share of a VOUT swing near 0.55,
-       and a 0.15 pF MIM capacitor from VOUT to MP's gate damps the inner loop at 1 mA
-       (failure notes cpt-limit-cycle and load-step-extracted, with the screening runs).
-       The function bench settles at every corner with 0 and 100 pF (0.11 to 0.35 %,
-       extracted core).
+     - A MIM capacitor from vgn to VSS (2.17 pF now) sets vgn's share of a VOUT swing
+       near 0.6, and a 0.15 pF MIM capacitor from VOUT to MP's gate damps the inner loop at
+       1 mA (failure notes cpt-limit-cycle and load-step-extracted, with the screening
+       runs). The function bench settles at every corner with 0 and 100 pF (0.11 to
+       0.35 %, extracted core).
      - Rows ``function_typ``, ``function_all`` and ``kick_ring`` at every corner; the
        gate break in doc/composite_analysis.
    * - RV2
@@ -179,13 +179,13 @@ from the schematic unless a row says extracted.
      - A standing sink on VOUT that grows with temperature (a short-channel copy of a
        long-channel diode, 11 um wide, about 5.8 uA at tt and 27 C) keeps the output pole
        above the crossover (failure note zero-load-margin-hot, with the attempts before
-       it). The thinnest point is now cold: 45.7 degrees at ff, -40 C, 1.32 V, zero load
+       it). The thinnest point is now cold: 46.3 degrees at ff, -40 C, 1.32 V, zero load
        into 100 pF (loop bench, extracted core).
      - Row ``phase_margin`` at every corner and both temperatures; ``kick_ring``.
    * - RV11
      - Wake-up at ss and 1.08 V was 2.63 us of 3 us on the schematic.
      - moderate
-     - 2.09 us on the extracted core (wake bench, ss, 1.08 V).
+     - 2.43 us on the extracted core (wake bench, ss, 1.08 V).
      - Row ``wake_up`` on the extracted core.
    * - RV12
      - The trim bench compared with > and <, which the control language takes as
@@ -202,3 +202,72 @@ from the schematic unless a row says extracted.
      - As RV1; the load-step bench prints ``settled_p2p_mv``, the peak-to-peak of its
        settled windows.
      - Rows ``load_undershoot`` and ``load_overshoot``; ``kick_ring``.
+
+Review of the mended composite stage
+------------------------------------
+
+The mend of the extracted load step (xcvg down to 3.04 pF, 0.15 pF from VOUT to MP's gate,
+M6 at 6 um, the sink at 11 um) and the two-diode cascode bias of the error amplifier
+changed the loop's compensation, so the changed design was reviewed again by a reader who
+had seen only the specification, the design and the composite analysis. Every finding
+comes with the run that showed it, on the extracted core unless it says otherwise. The
+design that answers them has xcvg at 2.17 pF (38 um square); its figures are from
+``signoff sim`` runs of the named benches at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV14
+     - The load step missed at ss, 85 C, 1.08 V into 100 pF: 157.3 mV undershoot and
+       155.6 mV overshoot (``load_step --corner ss_1p08V_m40C --at temp=85 --at
+       vdd=1.08``). The specification's rows sweep only the supply, so the slow corner
+       was only ever run at -40 C and the fast one at 85 C.
+     - serious
+     - xcvg from 3.04 to 2.17 pF, which xcg now allows without the inner loop ringing.
+       The worst point is now 136.7 mV and 143.4 mV at ss, 85 C, 1.08 V (load_step at
+       -40, 27 and 85 C, both supplies, three corners).
+     - Rows ``load_undershoot_all`` and ``load_overshoot_all`` of the project's own
+       configuration, every temperature at every corner.
+   * - RV15
+     - Quiescent current 49.64 uA at tt against 50, not the 49.15 uA the first note gave
+       (that was before the sink went to 11 um and the amplifier's bias changed).
+     - moderate
+     - Figures corrected in the notes. The margin stays at 0.36 uA (iq bench, tt); no
+       current was added by the later change.
+     - Row ``quiescent_current``.
+   * - RV16
+     - With no load capacitor the step overshot by 161.5 mV at ff, 85 C, 1.08 V (0 pF is
+       inside the load range, but the specification's step is into 100 pF).
+     - moderate
+     - Not mended. With 2.17 pF the worst is 161.6 mV undershoot and 162.6 mV overshoot
+       at ss, 85 C, 1.08 V; at 27 C and at -40 C with ff devices it holds.
+     - Rows ``load_undershoot_0pf`` and ``load_overshoot_0pf`` of the project's own
+       configuration, open in signoff/pending.
+   * - RV17
+     - No bench measured the dip after the load is released, while MP's gate sits at VIN:
+       VOUT fell to 0.825 V at ss, 85 C, 1.08 V about 2 us after the release.
+     - minor
+     - The load-step bench prints ``release_dip_mv``; it is at most 72 mV into 100 pF and
+       15 mV into 0 pF over the three corners and temperatures.
+     - Bench ``load_step``, printed on every run.
+   * - RV18
+     - The amplifier's cascode margins are a few mV after the bias change, and nothing
+       checked them with mismatch.
+     - minor
+     - Eight mismatch samples of benches/blocks/ea.sp (seeds 1 to 8, schematic): at ff,
+       85 C, 1.08 V the nmos cascode reaches 12.8 mV inside saturation and the lowest gain
+       is 55.2 dB; at ss, -40 C, 1.08 V the folding source reaches 4.3 mV inside and the
+       lowest gain is 60.5 dB. The gain holds, so the stack stays.
+     - ``vout_trimmed`` and ``psrr`` with their mismatch samples; doc/crossings.
+
+The review also ran, and found within the limits: steps from 1 to 10 mA into 0 pF at three
+corners (all settle), kicks at 0.3, 3 and 5 mA with 0 and 20 pF at tt (no ringing), the
+kick at ff, -40 C, 1.32 V at zero load into 100 pF (0.219), wake-up and start-up at ss and
+ff, and supply steps between 1.08 and 1.32 V in 100 ns at ff, 85 C (at most 70 mV, settling).
+It did not run the phase-margin bench or any mixed corner.

@@ -74,7 +74,7 @@ DEVICES = {
 CAPS = {
     "xcout": (130, 130, "VOUT", "VSS", 4),
     "xcm": (50, 50, "VOUT", "vgn", 1),
-    "xcvg": (45, 45, "vgn", "VSS", 1),
+    "xcvg": (38, 38, "vgn", "VSS", 1),
     "xcg": (10, 10, "VOUT", "gate", 1),
     "xcgp": (25, 25, "vgp", "vgn", 1),
 }

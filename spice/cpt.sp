@@ -28,7 +28,7 @@ xms2 ns ns VSS VSS sg13_lv_nmos w=1u l=2u ng=1                 ; long L, low thr
 xms3 VOUT ns VSS VSS sg13_lv_nmos w=11u l=0.13u ng=1           ; about 5.8 uA at tt 27 C, 18 to 29 uA at 85 C; 11 um keeps the zero-load kick under 0.23 with xcg in place
 
 * compensation
-xcvg vgn VSS cap_cmim w=45u l=45u                              ; 3.04 pF, holds vgn's share of a VOUT swing through Cm near 0.55, which ends the inner loop's limit cycle
+xcvg vgn VSS cap_cmim w=38u l=38u                              ; 2.17 pF, holds vgn's share of a VOUT swing through Cm near 0.6, which with xcg ends the inner loop's limit cycle
 xcg VOUT gate cap_cmim w=10u l=10u                             ; 0.15 pF local feedback around MP: damps the inner loop at 1 mA and 0 pF, so xcvg can be smaller and the load step faster
 xcm VOUT vgn cap_cmim w=50u l=50u                              ; 3.75 pF Miller, GBW 2 to 3 MHz with gm1 of 65 to 77 uS
 

@@ -66,3 +66,7 @@ the capacitor changed, 2.9 pF still rang (0.84) and 3.75 pF settled (0 at tt, 0.
 1 mA). The larger capacitor costs zero-load margin into 100 pF (ring ratio 0.24 at tt with
 the 8 um sink), which the sink won back at 10 um (0.21). The design now has 3.75 pF (xcvg,
 50 um square) and vgn's share of a VOUT swing is about 0.5.
+
+Later the extracted load step needed a faster fast path, and a 0.15 pF capacitor from VOUT
+to MP's gate (xcg) took over the damping of the inner loop at 1 mA, so xcvg came down to
+2.17 pF (note on the load step missed on the extracted core).

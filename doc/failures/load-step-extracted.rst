@@ -71,3 +71,47 @@ load_step, wake, startup, disabled, kick and trim_sweep, extracted core) give an
 load into 100 pF, the thinnest point because the standing sink is smallest when cold) and
 a quiescent current of 49.6 uA at tt. The same benches with the four-diode bias read 45.1
 degrees and 49.2 uA; the two-diode bias lets M7 carry about 0.1 uA more, which M9 multiplies.
+
+At every temperature
+--------------------
+
+The specification's load-step rows sweep only the supply, so each corner ran at its own
+temperature. Run at 85 C with slow devices (load_step, ss models, 85 C, 1.08 V, extracted
+core) the design above read 157.3 mV of undershoot and 155.6 mV of overshoot. The same
+bench at ss, 85 C with xcvg changed in the extracted netlist (load step undershoot /
+overshoot in mV; kick ring at tt, zero load into 100 pF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - xcvg
+     - ss, 85 C, 1.08 V
+     - ff, 85 C, 1.08 V
+     - kick, tt, 0 mA, 100 pF
+     - kick, ss, 1 mA, 0 pF
+   * - 3.04 pF (45 um)
+     - 157.3 / 155.6
+     - 142.9 / 144.2
+     - 0.198
+     - 0
+   * - 2.4 pF (40 um)
+     - 142.0 / 146.9
+     - 129.5 / 135.7
+     - 0.192
+     - 0.048
+   * - 1.94 pF (36 um)
+     - 132.4 / 139.8
+     - not run
+     - 0.186
+     - 0.099
+
+With xcg in place a smaller xcvg no longer lets the inner loop ring at 1 mA, and it even
+helps the zero-load margin. We chose 2.17 pF (38 um square), between the two. Drawn and
+extracted, the benches at the three corners give 136.7 / 143.4 mV worst over -40, 27 and
+85 C and both supplies into 100 pF (ss, 85 C, 1.08 V), a kick ring of 0.189 worst (tt),
+a phase margin of 46.3 degrees worst (ff, -40 C, 1.32 V) and 49.6 uA at tt. The project's
+own rows load_undershoot_all and load_overshoot_all now run the step at every temperature.
+
+With no load capacitor the step still misses at 85 C: 161.6 mV undershoot and 162.6 mV
+overshoot at ss, 85 C, 1.08 V, and 156.3 mV overshoot at tt, 85 C, 1.08 V. Only the 25 pF on
+the chip holds VOUT there while the gate slews, and that case is open.

@@ -9,7 +9,7 @@ The loop is a folded-cascode error amplifier driving a push-pull composite power
 (Chong, *Design of High Performance Low-Dropout Regulators for On-Chip Applications*, 2014,
 Section 4.3). The composite stage keeps the amplifier's high-impedance node apart from the
 large gate of the pass device, so a Miller capacitor of 3.75 pF compensates the loop from zero
-load to 10 mA. A 3.04 pF capacitor from the amplifier's output to ground and 0.15 pF from VOUT
+load to 10 mA. A 2.17 pF capacitor from the amplifier's output to ground and 0.15 pF from VOUT
 to the pass gate keep the stage's inner loop through the Miller capacitor off its limit cycle,
 and a small standing sink on VOUT that grows with temperature holds the zero-load margin when
 hot (doc/failures, doc/composite_analysis.rst).
@@ -39,41 +39,46 @@ hot (doc/failures, doc/composite_analysis.rst).
 
 ## Results
 
-Every figure below is from the schematic, from `signoff sim signoff/sigma_rail.toml BENCH
---corner CORNER` runs of the named bench at tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C, with
-every point of the row's sweep and its mismatch samples, in this design state. Each is the
-worst over the three corners. They were taken with a 1.9 pF vgn capacitor and an 8 um sink;
-the rows that the final sizes (3.75 pF, 10 um, raised for the extracted core) move were run
-again where the table says so, and the whole table is run by CI on the extracted core. The
-core is drawn (133.2 um by 191.0 um, 25,441 um2, DRC clean, LVS matched); its extracted
-load-step figures are in doc/core_layout.rst.
+Every figure below comes from `signoff sim signoff/sigma_rail.toml BENCH --corner CORNER`
+runs of the named bench at tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C, with every point of
+the row's sweep and its mismatch samples, in this design state, on the extracted core with the
+other blocks as schematics. Each is the worst over the three corners. CI runs the same rows
+in `signoff run`. The core is drawn (133.2 um by 191.8 um, 25,548 um2, DRC clean, LVS matched,
+doc/core_layout.rst).
 
 | Row | Limit | Worst figure | Corner and point |
 |---|---|---|---|
-| function_typ / function_all | 2 % | 0.13 % at tt, 0.37 % over all | ss, 100 pF |
-| quiescent_current | 50 uA | 48.6 uA | tt (iq) |
-| phase_margin | 45 deg | 49.3 deg | ff, 0 mA, 100 pF, 85 C, 1.08 V |
-| kick_ring (own row) | 0.23 | 0.21, extracted core | tt, 0 mA, 100 pF |
-| psrr | -25 dB | -36.6 dB | ss, 100 pF, 85 C, 1.08 V |
-| load_undershoot / load_overshoot | 150 mV | 109 / 134 mV on the schematic; 151.4 / 160.5 mV extracted (missed, pending) | ff, 1.08 V |
-| wake_up | 3 us | 2.06 us | ss, 1.08 V |
-| startup | 3 us | 2.53 us | ss |
-| vout_trimmed | 1.5 % | 0.43 % | ff, 85 C, 1.08 V, VREF 0.582 V, sample 1 |
+| function_typ / function_all | 2 % | 0.11 % at tt, 0.35 % over all | ss, 100 pF |
+| quiescent_current | 50 uA | 49.6 uA | tt (iq) |
+| phase_margin | 45 deg | 46.3 deg | ff, 0 mA, 100 pF, -40 C, 1.32 V |
+| kick_ring (own row) | 0.23 | 0.189 | tt, 0 mA, 100 pF |
+| psrr | -25 dB | -36.0 dB | ss, 100 pF, 85 C, 1.08 V |
+| load_undershoot / load_overshoot | 150 mV | 124.7 / 132.3 mV | ff, 1.08 V |
+| load_undershoot_all / load_overshoot_all (own rows, -40 to 85 C) | 150 mV | 136.7 / 143.4 mV | ss, 85 C, 1.08 V |
+| load_undershoot_0pf / load_overshoot_0pf (own rows, no load capacitor) | 150 mV | 161.6 / 162.6 mV, missed, pending | ss, 85 C, 1.08 V |
+| wake_up | 3 us | 2.43 us | ss, 1.08 V |
+| startup | 3 us | 2.59 us | ss |
+| vout_trimmed | 1.5 % | 0.32 %, every one of the 180 runs giving a value | tt, 85 C, 1.32 V, VREF 0.618 V, sample 1 |
 | trim_monotonic | 0.001 mV | 2.90 mV | ss |
-| trim_range_low / high | 0.855 / 0.945 V | 0.853 / 0.948 V | ff / ss |
-| disabled_current (stretch) | 2 uA | 0.51 uA | ff |
+| trim_range_low / high | 0.855 / 0.945 V | 0.852 / 0.948 V | ff / ss |
+| disabled_current (stretch) | 2 uA | 0.53 uA | ff |
 | disabled_gate | 10 mV | 0.05 mV | ff |
 | disabled_pulldown | 1 uA | 0.026 uA | ff |
-| output_noise (stretch) | 60 uV | 37.7 uV, an estimate from .noise | ss, 10 mA |
+| output_noise (stretch) | 60 uV | 37.2 uV, an estimate from .noise | ss, 10 mA |
 
 The wake from a VOUT left floating high while disabled, at zero load into 100 pF
-(benches/wake_float.sp), takes 6.5 us at tt and 7.4 us at ss, because only the ladder and
-the standing sink pull VOUT down; the inrush there is at most 4.9 mA. From a discharged VOUT
-the function bench shows no overshoot (highest VOUT 0.903 V at ff), and the wake into
-900 Ohm and 100 pF draws at most 23.5 mA from VIN (wake bench, ss).
+(benches/wake_float.sp, extracted core), takes 6.0 us at tt and 7.7 us at ss, because only
+the ladder and the standing sink pull VOUT down; the inrush there is at most 6.8 mA. From a
+discharged VOUT the function bench shows no overshoot (highest VOUT 0.908 V at ff), and the
+wake into 900 Ohm and 100 pF draws at most 23.2 mA from VIN (wake bench, ss, 1.32 V). After
+a 10-to-0 mA release into 100 pF VOUT dips up to 72 mV below its zero-load level once the
+overshoot has passed (``release_dip_mv``, ss, 85 C, 1.08 V).
 
-The model, the decoder's bench and flow, and the planted faults still to come are not built
-yet, and their rows stand in signoff/pending.
+Still open in the design: the load step with no load capacitor at 85 C (the rows above), and
+the load kick at zero load into 100 pF with slow devices and fast passives at 1.08 V and
+-40 C, 0.247 on the extracted core against 0.23 (doc/crossings.rst). The model, the decoder's
+bench and flow, and the planted faults still to come are not built yet. All of these stand
+in signoff/pending.
 
 ## Use
 
