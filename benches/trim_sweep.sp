@@ -2,17 +2,16 @@
 .include spice/sigma_rail.sp
 .include benches/include/sources.sp
 .param vref=0.6
+.csparam supply = {vdd}
 
 ven en_src 0 {vdd}
 ren en_src en 1k
-* the code as one swept voltage and its bits decoded from it, so that a DC sweep
-* steps through all 32 codes, each point starting from the one before
-vcode code 0 0
-bt0 t0_src 0 v = {vdd} * (floor((v(code) + 0.25) / 1) - 2 * floor((v(code) + 0.25) / 2))
-bt1 t1_src 0 v = {vdd} * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.25) / 4))
-bt2 t2_src 0 v = {vdd} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))
-bt3 t3_src 0 v = {vdd} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.25) / 16))
-bt4 t4_src 0 v = {vdd} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))
+* the code's bits, set by alter at each step: one circuit loaded once
+vt4 t4_src 0 0
+vt3 t3_src 0 0
+vt2 t2_src 0 0
+vt1 t1_src 0 0
+vt0 t0_src 0 0
 rt4 t4_src trim4 1k
 rt3 t3_src trim3 1k
 rt2 t2_src trim2 1k
@@ -22,8 +21,23 @@ xdut vin 0 vref en trim4 trim3 trim2 trim1 trim0 vout sigma_rail
 iload vout 0 1m
 
 .control
-dc vcode 0 31 1
-let vcode = v(vout)
+let vcode = vector(32)
+let code = 0
+while code lt 32
+  let bit4 = supply * floor(code / 16)
+  let bit3 = supply * (floor(code / 8) - 2 * floor(code / 16))
+  let bit2 = supply * (floor(code / 4) - 2 * floor(code / 8))
+  let bit1 = supply * (floor(code / 2) - 2 * floor(code / 4))
+  let bit0 = supply * (code - 2 * floor(code / 2))
+  alter vt4 dc = $&bit4
+  alter vt3 dc = $&bit3
+  alter vt2 dc = $&bit2
+  alter vt1 dc = $&bit1
+  alter vt0 dc = $&bit0
+  op
+  let vcode[code] = v(vout)
+  let code = code + 1
+end
 let steps = vcode[1,31] - vcode[0,30]
 let min_step_mv = 1000 * vecmin(steps)
 let max_step_mv = 1000 * vecmax(steps)
