@@ -26,9 +26,10 @@ rt1 t1_src trim1 1k
 rt0 t0_src trim0 1k
 xdut vin 0 vref en trim4 trim3 trim2 trim1 trim0 vout sigma_rail
 * 1 mA at the operating points of the trim; in the row's transient 1 mA, then zero load,
-* then 10 mA, with 1 us ramps so that the loop follows and each window is a DC point
-* (when cold, a window 2 us after its ramp still reads 40 uV off at 10 mA, so each gets 3.5 us)
-iload vout 0 pwl(0 1m 0.8u 1m 1.8u 0 5.8u 0 6.8u 10m 10.8u 10m)
+* then 10 mA, with 1 us ramps so that the loop follows and each window is a DC point.
+* Each window is the last 0.5 us of 3 us after its ramp: when cold, 10 mA reads 12 uV
+* (0.0013 %) below the same window 5 us after the ramp, and 1 mA and zero load agree to 1 uV.
+iload vout 0 pwl(0 1m 0.5u 1m 1.5u 0 4.5u 0 5.5u 10m 8.5u 10m)
 
 .control
 let row_temp = $temp
@@ -110,11 +111,13 @@ alter ven dc = $&row_vdd
 option temp = $&row_temp
 
 * A transient, because the operating point at zero load can fail when cold; it
-* starts from the 1 mA point, which converges, and each window ends settled.
-tran 20n 10.8u
-meas tran v_one avg v(vout) from=0.3u to=0.8u
-meas tran v_zero avg v(vout) from=5.3u to=5.8u
-meas tran v_ten avg v(vout) from=10.3u to=10.8u
+* starts from the 1 mA point, which converges, and each window ends settled. The
+* step is left to the truncation-error control (at most 50 ns): the load moves
+* slowly, and the windows are averages of a settled output.
+tran 50n 8.5u
+meas tran v_one avg v(vout) from=0.2u to=0.5u
+meas tran v_zero avg v(vout) from=4.0u to=4.5u
+meas tran v_ten avg v(vout) from=8.0u to=8.5u
 let worst = max(max(abs(v_one - 0.9), abs(v_zero - 0.9)), abs(v_ten - 0.9))
 let trim_code = code
 let vout_error_pct = 100 * worst / 0.9

@@ -132,6 +132,7 @@ core, each corner at its own temperature:
      - 124.3
 
 Over -40, 27 and 85 C at every corner the worst case is slow devices at 85 C and 1.08 V,
-136.7 mV and 143.4 mV (the project's own rows ``load_undershoot_all`` and
-``load_overshoot_all``). The history of these figures is in the failure note on the load
+136.7 mV and 143.4 mV (the project's own rows ``load_undershoot_temps_*`` and
+``load_overshoot_temps_*``, which add the two temperatures that the specification's rows
+leave out at each corner). The history of these figures is in the failure note on the load
 step missed on the extracted core.

@@ -232,8 +232,9 @@ design that answers them has xcvg at 2.17 pF (38 um square); its figures are fro
      - xcvg from 3.04 to 2.17 pF, which xcg now allows without the inner loop ringing.
        The worst point is now 136.7 mV and 143.4 mV at ss, 85 C, 1.08 V (load_step at
        -40, 27 and 85 C, both supplies, three corners).
-     - Rows ``load_undershoot_all`` and ``load_overshoot_all`` of the project's own
-       configuration, every temperature at every corner.
+     - Rows ``load_undershoot_temps_tt``, ``_ss``, ``_ff`` and their ``load_overshoot``
+       pairs of the project's own configuration: with the specification's rows, which run
+       each corner at its own temperature, every temperature at every corner.
    * - RV15
      - Quiescent current 49.64 uA at tt against 50, not the 49.15 uA the first note gave
        (that was before the sink went to 11 um and the amplifier's bias changed).

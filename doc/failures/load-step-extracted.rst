@@ -110,7 +110,8 @@ helps the zero-load margin. We chose 2.17 pF (38 um square), between the two. Dr
 extracted, the benches at the three corners give 136.7 / 143.4 mV worst over -40, 27 and
 85 C and both supplies into 100 pF (ss, 85 C, 1.08 V), a kick ring of 0.189 worst (tt),
 a phase margin of 46.3 degrees worst (ff, -40 C, 1.32 V) and 49.6 uA at tt. The project's
-own rows load_undershoot_all and load_overshoot_all now run the step at every temperature.
+own rows load_undershoot_temps_* and load_overshoot_temps_* now run the step at the two
+temperatures of -40, 27 and 85 C that the specification's rows leave out at each corner.
 
 With no load capacitor the step still misses at 85 C: 161.6 mV undershoot and 162.6 mV
 overshoot at ss, 85 C, 1.08 V, and 156.3 mV overshoot at tt, 85 C, 1.08 V. Only the 25 pF on

@@ -54,7 +54,7 @@ doc/core_layout.rst).
 | kick_ring (own row) | 0.23 | 0.189 | tt, 0 mA, 100 pF |
 | psrr | -25 dB | -36.0 dB | ss, 100 pF, 85 C, 1.08 V |
 | load_undershoot / load_overshoot | 150 mV | 124.7 / 132.3 mV | ff, 1.08 V |
-| load_undershoot_all / load_overshoot_all (own rows, -40 to 85 C) | 150 mV | 136.7 / 143.4 mV | ss, 85 C, 1.08 V |
+| load_undershoot_temps_* / load_overshoot_temps_* (own rows, the other two temperatures of -40, 27, 85 C at each corner) | 150 mV | 136.7 / 143.4 mV | ss, 85 C, 1.08 V |
 | load_undershoot_0pf / load_overshoot_0pf (own rows, no load capacitor) | 150 mV | 161.6 / 162.6 mV, missed, pending | ss, 85 C, 1.08 V |
 | wake_up | 3 us | 2.43 us | ss, 1.08 V |
 | startup | 3 us | 2.59 us | ss |
