@@ -32,6 +32,7 @@ rules: build/layout/core.gds
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_trim_procedure.py
 
 # whole regulator at typical through enable and load steps
 sim: netlists

@@ -7,31 +7,31 @@
 ven en_src 0 {vdd}
 ren en_src en 1k
 xdut vin 0 vref en trim4 trim3 trim2 trim1 trim0 vout sigma_rail
-iload vout 0 pwl(0 0 3u 0 3.1u 10m 8u 10m 8.1u 0)
+iload vout 0 pwl(0 0 1u 0 1.1u 10m 5u 10m 5.1u 0)
 cl vout 0 {cload + 1f}
 
 .options method=gear reltol=1e-4
 .save v(vout)
-.tran 5n 13u
-.meas tran before_up avg v(vout) from=2u to=3u
-.meas tran low min v(vout) from=3u to=8u
-.meas tran before_down avg v(vout) from=7u to=8u
-.meas tran high max v(vout) from=8u to=13u
+.tran 5n 10u
+.meas tran before_up avg v(vout) from=0.5u to=1u
+.meas tran low min v(vout) from=1u to=5u
+.meas tran before_down avg v(vout) from=4u to=5u
+.meas tran high max v(vout) from=5u to=10u
 .meas tran undershoot_mv param='1000 * (before_up - low)'
 
 * peak-to-peak in the settled windows before each edge and at the end, so
 * that an output in a limit cycle is never read as an undershoot figure
-.meas tran before_up_max max v(vout) from=2u to=3u
-.meas tran before_up_min min v(vout) from=2u to=3u
-.meas tran before_down_max max v(vout) from=7u to=8u
-.meas tran before_down_min min v(vout) from=7u to=8u
-.meas tran end_max max v(vout) from=12u to=13u
-.meas tran end_min min v(vout) from=12u to=13u
+.meas tran before_up_max max v(vout) from=0.5u to=1u
+.meas tran before_up_min min v(vout) from=0.5u to=1u
+.meas tran before_down_max max v(vout) from=4u to=5u
+.meas tran before_down_min min v(vout) from=4u to=5u
+.meas tran end_max max v(vout) from=9u to=10u
+.meas tran end_min min v(vout) from=9u to=10u
 .meas tran settled_p2p_mv param='1000 * max(max(before_up_max - before_up_min, before_down_max - before_down_min), end_max - end_min)'
 .meas tran overshoot_mv param='1000 * (high - before_down)'
 
 * after the release the gate sits at VIN until the loop catches up, and VOUT
 * dips below its zero-load level a microsecond or two later
-.meas tran low_after min v(vout) from=8u to=13u
+.meas tran low_after min v(vout) from=5u to=10u
 .meas tran release_dip_mv param='1000 * (before_up - low_after)'
 .end

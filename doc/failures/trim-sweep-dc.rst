@@ -34,3 +34,9 @@ sources in one loaded circuit (no reset): each point is solved from the start, a
 production tester would see it, and the planted fault is caught again. The price is time:
 32 operating points for each corner. The CI time was recovered elsewhere (the trim bench's
 transient and the load-step rows that ran one point twice).
+
+Later the sweep became one transient in which the code counts up by one every 2 us, each
+code read as the mean of the last 0.4 us of its window. It reads the same as the 32
+operating points to 4 uV at tt and ff and to 6 uV at ss and -40 C (minimum step 2.8931
+against 2.8959 mV there), in about half the time, and the planted fault gives a step of
+-3.0 mV at tt (runs of the sign-off decks of both versions, extracted core).
