@@ -5,7 +5,7 @@ CONFIG := signoff/sigma_rail.toml
 CORE_CONFIG := signoff/core.toml
 CORNER ?= tt_1p20V_27C
 
-.PHONY: all netlists layout rules unit sim test composite crossings clean
+.PHONY: all netlists layout rules unit sim test composite crossings datasheet clean
 
 all: netlists layout
 
@@ -51,6 +51,10 @@ composite: netlists
 
 crossings: netlists
 	$(PYTHON) scripts/crossings.py
+
+# the datasheet's plots, from the run folders of the last `make test`
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py
 
 clean:
 	rm -rf build

@@ -13,25 +13,33 @@ cl vout 0 {cload + 1f}
 .options method=gear reltol=1e-4
 .save v(vout)
 .tran 5n 10u
-.meas tran before_up avg v(vout) from=0.5u to=1u
-.meas tran low min v(vout) from=1u to=5u
-.meas tran before_down avg v(vout) from=4u to=5u
-.meas tran high max v(vout) from=5u to=10u
-.meas tran undershoot_mv param='1000 * (before_up - low)'
+
+.control
+run
+meas tran before_up avg v(vout) from=0.5u to=1u
+meas tran low min v(vout) from=1u to=5u
+meas tran before_down avg v(vout) from=4u to=5u
+meas tran high max v(vout) from=5u to=10u
+let undershoot_mv = 1000 * (before_up - low)
+let overshoot_mv = 1000 * (high - before_down)
 
 * peak-to-peak in the settled windows before each edge and at the end, so
 * that an output in a limit cycle is never read as an undershoot figure
-.meas tran before_up_max max v(vout) from=0.5u to=1u
-.meas tran before_up_min min v(vout) from=0.5u to=1u
-.meas tran before_down_max max v(vout) from=4u to=5u
-.meas tran before_down_min min v(vout) from=4u to=5u
-.meas tran end_max max v(vout) from=9u to=10u
-.meas tran end_min min v(vout) from=9u to=10u
-.meas tran settled_p2p_mv param='1000 * max(max(before_up_max - before_up_min, before_down_max - before_down_min), end_max - end_min)'
-.meas tran overshoot_mv param='1000 * (high - before_down)'
+meas tran before_up_max max v(vout) from=0.5u to=1u
+meas tran before_up_min min v(vout) from=0.5u to=1u
+meas tran before_down_max max v(vout) from=4u to=5u
+meas tran before_down_min min v(vout) from=4u to=5u
+meas tran end_max max v(vout) from=9u to=10u
+meas tran end_min min v(vout) from=9u to=10u
+let settled_p2p_mv = 1000 * max(max(before_up_max - before_up_min, before_down_max - before_down_min), end_max - end_min)
 
 * after the release the gate sits at VIN until the loop catches up, and VOUT
 * dips below its zero-load level a microsecond or two later
-.meas tran low_after min v(vout) from=5u to=10u
-.meas tran release_dip_mv param='1000 * (before_up - low_after)'
+meas tran low_after min v(vout) from=5u to=10u
+let release_dip_mv = 1000 * (before_up - low_after)
+print undershoot_mv overshoot_mv settled_p2p_mv release_dip_mv
+
+* the waveform for the datasheet, in this run's folder
+wrdata load_step_vout.txt v(vout)
+.endc
 .end

@@ -14,9 +14,10 @@ iload vout 0 {iload}
 cl vout 0 {cload + 1f}
 
 .control
-op
 ac dec 20 1k 10meg
 let rejection = db(v(vout))
+* the curve for the datasheet, in this run's folder
+wrdata psrr_curve.txt rejection
 meas ac psrr_db find rejection at=100k
 meas ac psrr_1k_db find rejection at=1k
 .endc

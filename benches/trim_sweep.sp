@@ -44,5 +44,7 @@ let vout_code0_v = vcode[0]
 let vout_code16_v = vcode[16]
 let vout_code31_v = vcode[31]
 print min_step_mv max_step_mv vout_code0_v vout_code16_v vout_code31_v
+* the curve for the datasheet, in this run's folder
+wrdata trim_sweep_vout.txt v(vout)
 .endc
 .end

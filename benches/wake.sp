@@ -31,5 +31,7 @@ let ivin = -i(vin)
 meas tran inrush_a max ivin from=1u to=10u
 let inrush_ma = inrush_a * 1000
 print vfinal wake_us inrush_ma
+* the waveform for the datasheet, in this run's folder
+wrdata wake_vout.txt v(vout)
 .endc
 .end
