@@ -114,7 +114,14 @@ and the standing sink bring VOUT down to 0.9 V.
      - 1.76 mA
 
 The peak VIN current (inrush) of the ordinary wake and of the start-up are printed by their
-benches as ``inrush_ma``. INRUSH_SENTENCE
+benches as ``inrush_ma``. In the CI run named above the wake into 900 Ohm and 100 pF drew at
+most 23.2 mA from VIN (ss, 1.32 V) and 9.7 mA at least (ff, 1.08 V), and the start-up with EN
+tied to VIN at most 1.54 mA (ff), because there the bias and the loop rise with the supply.
+
+The wake-up plot shows how the output comes up. About 0.15 to 0.35 us after EN (bias start-up) the pass
+gate is pulled down hard and VOUT jumps to 0.6 to 0.8 V, dips once while the error amplifier's
+outputs catch up, and then follows the loop to 0.9 V. The slow corner is the last to settle,
+2.43 us after EN at 1.08 V.
 
 Area
 ----

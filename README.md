@@ -36,49 +36,54 @@ hot (doc/failures, doc/composite_analysis.rst).
 | enable | spice/enable.sp | Schmitt-trigger input buffer for EN |
 | trim_decoder | rtl/trim_decoder.sv, spice/trim_decoder.sp | one-hot decode of TRIM, synthesised to sg13g2 cells |
 | top level | spice/sigma_rail.sp | wiring and estimated wire loads |
+| trim procedure | trim/ | production trim in Python, shared by the tester, the model and the trim bench (doc/trim.rst) |
+| error and noise model | model/, scripts/model_bench.py | VOUT of a trimmed part from parameters simulated at each corner, yield over 2000 parts (doc/model.rst) |
+| decoder testbench and flow | rtl/tb/, scripts/logic_tb.py, scripts/flow.py, flow/ | self-checking Icarus testbench and reset test, stock OpenROAD flow with slow and fast timing (doc/logic.rst) |
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/sigma_rail.toml BENCH --corner CORNER`
-runs of the named bench at tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C, with every point of
-the row's sweep and its mismatch samples, in this design state, on the extracted core with the
-other blocks as schematics. Each is the worst over the three corners. CI runs the same rows
-in `signoff run`. The core is drawn (133.2 um by 191.8 um, 25,548 um2, DRC clean, LVS matched,
-doc/core_layout.rst).
+The figures come from the CI run of commit 54d0b57 (`.ci/run` on a fresh clone, `signoff run
+signoff/sigma_rail.toml`, 1279 s on 8 cores), on the extracted core with the other blocks as
+schematics, at tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C with every point of each row's sweep
+and its mismatch samples. Each is the worst over the three corners. The model rows come from the
+Python model with its parameters from block runs in the same sign-off, the logic rows from
+Icarus and the OpenROAD flow. doc/datasheet.rst holds the whole table, generated from that
+run, with its plots. The core is drawn (133.2 um by 191.8 um, 25,548 um2, DRC clean, LVS
+matched, doc/core_layout.rst), and its own configuration passes.
 
 | Row | Limit | Worst figure | Corner and point |
 |---|---|---|---|
-| function_typ / function_all | 2 % | 0.11 % at tt, 0.35 % over all | ss, 100 pF |
-| quiescent_current | 50 uA | 49.6 uA | tt (iq) |
+| vout_trimmed | 1.5 % | 0.32 % | tt, 85 C, 1.32 V, VREF 0.618 V, sample 1 |
+| quiescent_current | 50 uA | 49.6 uA | tt |
+| load_undershoot / load_overshoot | 150 mV | 124.7 / 132.3 mV | ff, 1.08 V |
+| load step at the other two temperatures (own rows) | 150 mV | 136.7 / 143.4 mV | ss, 85 C, 1.08 V |
+| load step with no load capacitor (own rows) | 150 mV | 161.6 / 162.6 mV, missed, pending | ss, 85 C, 1.08 V |
 | phase_margin | 45 deg | 46.3 deg | ff, 0 mA, 100 pF, -40 C, 1.32 V |
 | kick_ring (own row) | 0.23 | 0.189 | tt, 0 mA, 100 pF |
-| psrr | -25 dB | -36.0 dB | ss, 100 pF, 85 C, 1.08 V |
-| load_undershoot / load_overshoot | 150 mV | 124.7 / 132.3 mV | ff, 1.08 V |
-| load_undershoot_temps_* / load_overshoot_temps_* (own rows, the other two temperatures of -40, 27, 85 C at each corner) | 150 mV | 136.7 / 143.4 mV | ss, 85 C, 1.08 V |
-| load_undershoot_0pf / load_overshoot_0pf (own rows, no load capacitor) | 150 mV | 161.6 / 162.6 mV, missed, pending | ss, 85 C, 1.08 V |
 | wake_up | 3 us | 2.43 us | ss, 1.08 V |
 | startup | 3 us | 2.59 us | ss |
-| vout_trimmed | 1.5 % | 0.32 %, every one of the 180 runs giving a value | tt, 85 C, 1.32 V, VREF 0.618 V, sample 1 |
-| trim_monotonic | 0.001 mV | 2.90 mV | ss |
+| psrr | -25 dB | -36.0 dB | ss, 100 pF, 85 C, 1.08 V |
+| model_yield | 99 % | 100 % of 2000 modelled parts | every corner |
+| model_curve | 1.5 mV | 0.0028 mV | tt |
+| function_typ / function_all | 2 % | 0.11 % at tt, 0.35 % over all | ss, 100 pF |
+| trim_monotonic | 0.001 mV | 2.89 mV | ss |
 | trim_range_low / high | 0.855 / 0.945 V | 0.852 / 0.948 V | ff / ss |
+| disabled_gate / disabled_pulldown | 10 mV / 1 uA | 0.05 mV / 0.026 uA | ff |
 | disabled_current (stretch) | 2 uA | 0.53 uA | ff |
-| disabled_gate | 10 mV | 0.05 mV | ff |
-| disabled_pulldown | 1 uA | 0.026 uA | ff |
 | output_noise (stretch) | 60 uV | 37.2 uV, an estimate from .noise | ss, 10 mA |
+| logic_bench / logic_reset | 0 / 0 | 0 failures / 0 unknown outputs | Icarus |
+| flow_routing | 0 | 0 violations | OpenROAD |
+| setup and hold slack, slow and fast, 5 % derate | 0 ns | 4.31 ns worst (hold, fast) | OpenROAD and OpenSTA |
 
-The wake from a VOUT left floating high while disabled, at zero load into 100 pF
-(benches/wake_float.sp, extracted core), takes 6.0 us at tt and 7.7 us at ss, because only
-the ladder and the standing sink pull VOUT down; the inrush there is at most 6.8 mA. From a
-discharged VOUT the function bench shows no overshoot (highest VOUT 0.908 V at ff), and the
-wake into 900 Ohm and 100 pF draws at most 23.2 mA from VIN (wake bench, ss, 1.32 V). After
-a 10-to-0 mA release into 100 pF VOUT dips up to 72 mV below its zero-load level once the
-overshoot has passed (``release_dip_mv``, ss, 85 C, 1.08 V).
+Four planted faults stand in the configurations and are caught in the same run: two ladder
+taps swapped (trim_monotonic), one trim unit drawn twice as long (model_curve), the decoder
+comparing four bits of the code (logic_bench), and one unit of the input pair drawn with its gate on
+the other input in the core's layout (LVS, in signoff/core.toml).
 
 Still open in the design: the load step with no load capacitor at 85 C (the rows above), and
 the load kick at zero load into 100 pF with slow devices and fast passives at 1.08 V and
--40 C, 0.247 on the extracted core against 0.23 (doc/crossings.rst). The model, the decoder's
-bench and flow, and the planted faults still to come are not built yet. All of these stand
-in signoff/pending.
+-40 C, 0.247 on the extracted core against 0.23 (doc/crossings.rst). The 3.3 V variant is not
+started. All of these stand in signoff/pending.
 
 ## Use
 
@@ -87,16 +92,20 @@ load steps, and prints its figures. `make test` rebuilds the generated netlists 
 layout, runs our own layout-rule check and unit tests, and then the sign-off whole on both
 configurations: `signoff run signoff/sigma_rail.toml` (the regulator) and `signoff run
 signoff/core.toml` (the drawn core). `make composite` and `make crossings` run the longer
-sweeps behind doc/composite_analysis.rst and doc/crossings.rst.
+sweeps behind doc/composite_analysis.rst and doc/crossings.rst. `make datasheet` draws the
+datasheet's plots from the run folders of the last `make test`, and `python3
+scripts/datasheet_table.py` writes its table from the same run.
 
 The project needs `signoff`, the sign-off command installed on the design machines, with
-ngspice, Yosys, Magic, netgen, KLayout with its Python module and the IHP SG13G2 kit under
-`$PDK_ROOT`. Only a last line of
+ngspice and its shared library, Yosys, Magic, netgen, KLayout with its Python module, Icarus
+Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, NumPy and pytest, and the IHP
+SG13G2 kit under `$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, which CI prints after each run.
 
 The generated files are spice/trim_decoder.sp (from the RTL by scripts/decoder_netlist.py),
 spice/ladder.sp (scripts/ladder_netlist.py), spice/sigma_rail.sp with the two bench wirings in
 benches/include/ (scripts/top_netlist.py), doc/composite_table.rst (scripts/composite_sweep.py)
-and doc/crossings_table.rst (scripts/crossings.py).
+doc/crossings_table.rst (scripts/crossings.py), doc/datasheet_table.rst
+(scripts/datasheet_table.py) and the plots in doc/plots/ (scripts/datasheet_plots.py).
 Every other netlist is hand-written. Design notes and failures met on the way are in doc/.
