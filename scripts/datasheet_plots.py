@@ -93,42 +93,19 @@ def plot_trim(runs):
     finish(fig, runs, "vout_code.png")
 
 
-def plot_step(runs):
+def plot_curves(runs, data_file, name, title, xlabel, ylabel, x_scale=1.0, log_x=False, marker_x=None):
+    """One curve for each run, read from the same file in each run folder."""
     fig, axes = figure()
     for bench, folder, label in runs:
-        time, volts = read_columns(runs_root / bench / folder / "load_step_vout.txt")
-        axes.plot(time * 1e6, volts, label=label, linewidth=0.9)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("VOUT (V)")
-    axes.set_title("Load step 0 to 10 mA and back in 100 ns, 100 pF")
+        x, y = read_columns(runs_root / bench / folder / data_file)
+        (axes.semilogx if log_x else axes.plot)(x * x_scale, y, label=label, linewidth=0.9)
+    if marker_x is not None:
+        axes.axvline(marker_x, color="0.5", linewidth=0.8)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
     axes.legend(fontsize=7)
-    finish(fig, runs, "load_step.png")
-
-
-def plot_psrr(runs):
-    fig, axes = figure()
-    for bench, folder, label in runs:
-        frequency, rejection = read_columns(runs_root / bench / folder / "psrr_curve.txt")
-        axes.semilogx(frequency, rejection, label=label)
-    axes.axvline(1e5, color="0.5", linewidth=0.8)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("VOUT / VIN (dB)")
-    axes.set_title("Supply rejection at 10 mA, 100 pF")
-    axes.legend(fontsize=7)
-    finish(fig, runs, "psrr.png")
-
-
-def plot_wake(runs):
-    fig, axes = figure()
-    for bench, folder, label in runs:
-        time, volts = read_columns(runs_root / bench / folder / "wake_vout.txt")
-        axes.plot(time * 1e6, volts, label=label)
-    axes.axvline(1.0, color="0.5", linewidth=0.8)
-    axes.set_xlabel("time (us), EN rises at 1 us")
-    axes.set_ylabel("VOUT (V)")
-    axes.set_title("Wake-up from EN, 1 mA into 100 pF")
-    axes.legend(fontsize=7)
-    finish(fig, runs, "wake.png")
+    finish(fig, runs, name)
 
 
 def main():
@@ -141,9 +118,13 @@ def main():
     OUTPUT.mkdir(parents=True, exist_ok=True)
     try:
         plot_trim(TRIM_RUNS)
-        plot_step(STEP_RUNS)
-        plot_psrr(PSRR_RUNS)
-        plot_wake(WAKE_RUNS)
+        plot_curves(STEP_RUNS, "load_step_vout.txt", "load_step.png",
+                    "Load step 0 to 10 mA and back in 100 ns, 100 pF", "time (us)", "VOUT (V)",
+                    x_scale=1e6)
+        plot_curves(PSRR_RUNS, "psrr_curve.txt", "psrr.png", "Supply rejection at 10 mA, 100 pF",
+                    "frequency (Hz)", "VOUT / VIN (dB)", log_x=True, marker_x=1e5)
+        plot_curves(WAKE_RUNS, "wake_vout.txt", "wake.png", "Wake-up from EN, 1 mA into 100 pF",
+                    "time (us), EN rises at 1 us", "VOUT (V)", x_scale=1e6, marker_x=1.0)
     except PlotError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
