@@ -58,24 +58,24 @@ class Slacks(unittest.TestCase):
         return flow.read_slacks((CASES / case).read_text())
 
     def test_slow_corner(self):
-        slacks = self.read("flow_sta_slow.log")
+        slacks = self.read("flow_sta_slow.txt")
         self.assertTrue(math.isclose(slacks["setup"], 4.3868))
         self.assertTrue(math.isclose(slacks["hold"], 4.6975))
 
     def test_untimed_outputs(self):
         with self.assertRaisesRegex(flow.FlowError, "only 62 of 64"):
-            self.read("flow_sta_untimed.log")
+            self.read("flow_sta_untimed.txt")
 
     def test_no_path(self):
         with self.assertRaisesRegex(flow.FlowError, "not a timed path"):
-            self.read("flow_sta_unconstrained.log")
+            self.read("flow_sta_unconstrained.txt")
 
     def test_missing_hold(self):
         with self.assertRaisesRegex(flow.FlowError, "hold slack printed 0 times"):
-            self.read("flow_sta_missing.log")
+            self.read("flow_sta_missing.txt")
 
     def test_garbled(self):
-        text = (CASES / "flow_sta_slow.log").read_text().replace("worst slack max 4.3868", "worst slack max 4.38.68")
+        text = (CASES / "flow_sta_slow.txt").read_text().replace("worst slack max 4.3868", "worst slack max 4.38.68")
         with self.assertRaisesRegex(flow.FlowError, "not a number"):
             flow.read_slacks(text)
 

@@ -29,26 +29,26 @@ class ReadFigure(unittest.TestCase):
         return logic_tb.read_figure((CASES / case).read_text(), name)
 
     def test_passing(self):
-        self.assertEqual(self.read("logic_tb_passing.log"), 0)
+        self.assertEqual(self.read("logic_tb_passing.txt"), 0)
 
     def test_failing(self):
-        self.assertEqual(self.read("logic_tb_failing.log"), 128)
+        self.assertEqual(self.read("logic_tb_failing.txt"), 128)
 
     def test_missing(self):
         with self.assertRaisesRegex(logic_tb.BenchError, "not printed"):
-            self.read("logic_tb_missing.log")
+            self.read("logic_tb_missing.txt")
 
     def test_garbled(self):
         with self.assertRaisesRegex(logic_tb.BenchError, "not a count"):
-            self.read("logic_tb_garbled.log")
+            self.read("logic_tb_garbled.txt")
 
     def test_repeated(self):
         with self.assertRaisesRegex(logic_tb.BenchError, "2 times"):
-            self.read("logic_tb_repeated.log")
+            self.read("logic_tb_repeated.txt")
 
     def test_other_name(self):
         with self.assertRaisesRegex(logic_tb.BenchError, "reset_unknowns not printed"):
-            self.read("logic_tb_passing.log", "reset_unknowns")
+            self.read("logic_tb_passing.txt", "reset_unknowns")
 
 
 @unittest.skipUnless(TOOLS, "needs iverilog, vvp, yosys and patch")

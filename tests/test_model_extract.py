@@ -49,27 +49,38 @@ class StringResistances(unittest.TestCase):
             extract.string_resistances(reversed_pair, 10e-6)
 
 
+def ladder_log_text(units, foot, current):
+    """A ladder run's log as ngspice prints it, for one string at 27 C and 1.2 V."""
+    volts = string_volts(units, foot, current)
+    lines = ["Circuit: * ladder strings held at 0.9 V", "",
+             "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "model_point 27 1.2",
+             f"i(vo1) = {-current:.10e}", f"v(out1) = {volts[0]:.10e}"]
+    lines += [f"v(x1.{node}) = {volt:.10e}" for node, volt in zip(ladder.NODES[1:], volts[1:])]
+    return "\n".join(lines + ["Note: Simulation executed from .control section", ""])
+
+
 class LadderLog(unittest.TestCase):
-    """model_ladder.log is one point of a nominal ladder run at the typical corner."""
+    def setUp(self):
+        self.units = ladder.string_units(216.0, 2140.0)
+        self.units[ladder.FIRST_TAP + 9] = 230.0
+        self.text = ladder_log_text(self.units, 43.0, 10e-6)
 
     def test_known_units(self):
-        found = extract.ladder_log((CASES / "model_ladder.log").read_text(), 1, [("27", "1.2")])
+        found = extract.ladder_log(self.text, 1, [("27", "1.2")])
         (units, foot), = found[("27", "1.2")]
-        # first long unit and a trim unit, from the printed node voltages and current
-        self.assertAlmostEqual(units[0], (0.9 - 0.87860128127) / 9.995725482e-06, places=6)
-        self.assertAlmostEqual(units[ladder.FIRST_TAP + 9], (0.61513063522 - 0.61297026331) / 9.995725482e-06, places=6)
-        self.assertAlmostEqual(foot, 4.3339534178e-04 / 9.995725482e-06, places=6)
-        short, long = extract.unit_values(units)
-        self.assertAlmostEqual(short, 216.13, delta=0.01)
-        self.assertAlmostEqual(long, 2140.79, delta=0.01)
+        np.testing.assert_allclose(units, self.units, rtol=1e-8)
+        self.assertAlmostEqual(foot, 43.0, places=4)
+        np.testing.assert_allclose(extract.unit_values(units), (216.0, 2140.0), rtol=1e-9)
 
     def test_garbled_or_other_point_fails(self):
+        garbled = self.text.replace("v(x1.tap9) = 6", "v(x1.tap9) = O", 1)
+        self.assertNotEqual(garbled, self.text)
         with self.assertRaises(SimulationError):
-            extract.ladder_log((CASES / "model_ladder_garbled.log").read_text(), 1, [("27", "1.2")])
+            extract.ladder_log(garbled, 1, [("27", "1.2")])
         with self.assertRaises(SimulationError):
-            extract.ladder_log((CASES / "model_ladder.log").read_text(), 1, [("85", "1.2")])
+            extract.ladder_log(self.text, 1, [("85", "1.2")])
         with self.assertRaises(SimulationError):
-            extract.ladder_log((CASES / "model_ladder.log").read_text(), 2, [("27", "1.2")])
+            extract.ladder_log(self.text, 2, [("27", "1.2")])
 
 
 class Units(unittest.TestCase):

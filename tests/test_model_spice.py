@@ -18,44 +18,44 @@ def case(name):
 
 class Logs(unittest.TestCase):
     def test_points_known(self):
-        found = spice.table(case("model_points.log"), ["v(out1)", "v(out2)"], POINTS)
+        found = spice.table(case("model_points.txt"), ["v(out1)", "v(out2)"], POINTS)
         self.assertEqual(found[("-40", "1.2", "0.001")], [0.9012, 0.8991])
         self.assertEqual(found[("85", "1.2", "0.001")], [0.9008, 0.8999])
 
     def test_points_in_another_order(self):
-        found = spice.table(case("model_points.log"), ["v(out2)", "v(out1)"], POINTS[::-1])
+        found = spice.table(case("model_points.txt"), ["v(out2)", "v(out1)"], POINTS[::-1])
         self.assertEqual(found[("27", "1.2", "0.001")], [0.8995, 0.9010])
 
     def test_garbled_value_fails(self):
         with self.assertRaises(SimulationError):
-            spice.table(case("model_points_garbled.log"), ["v(out1)", "v(out2)"], POINTS)
+            spice.table(case("model_points_garbled.txt"), ["v(out1)", "v(out2)"], POINTS)
 
     def test_missing_value_fails(self):
         with self.assertRaises(SimulationError):
-            spice.table(case("model_points_missing.log"), ["v(out1)", "v(out2)"], POINTS)
+            spice.table(case("model_points_missing.txt"), ["v(out1)", "v(out2)"], POINTS)
 
     def test_repeated_point_fails(self):
         with self.assertRaises(SimulationError):
-            spice.table(case("model_points_repeated.log"), ["v(out1)", "v(out2)"], POINTS)
+            spice.table(case("model_points_repeated.txt"), ["v(out1)", "v(out2)"], POINTS)
 
     def test_unexpected_points_fail(self):
         with self.assertRaises(SimulationError):
-            spice.table(case("model_points.log"), ["v(out1)"], POINTS[:2])
+            spice.table(case("model_points.txt"), ["v(out1)"], POINTS[:2])
         with self.assertRaises(SimulationError):
             spice.table("", ["v(out1)"], POINTS)
 
     def test_good_log_passes(self):
-        spice.check(case("model_points.log"), "loop")
+        spice.check(case("model_points.txt"), "loop")
 
     def test_failed_operating_point_fails(self):
         with self.assertRaisesRegex(SimulationError, "^ladder: Error: Transient op failed"):
-            spice.check(case("model_error.log"), "ladder")
+            spice.check(case("model_error.txt"), "ladder")
 
     def test_no_analysis_or_exit_code_fails(self):
         with self.assertRaises(SimulationError):
             spice.check("Circuit: empty\n", "ladder")
         with self.assertRaises(SimulationError):
-            spice.check(case("model_points.log"), "loop", returncode=1)
+            spice.check(case("model_points.txt"), "loop", returncode=1)
 
 
 class Headers(unittest.TestCase):
