@@ -51,29 +51,29 @@ Icarus and the OpenROAD flow. doc/datasheet.rst holds the whole table, generated
 run, with its plots. The core is drawn (133.2 um by 191.8 um, 25,548 um2, DRC clean, LVS
 matched, doc/core_layout.rst), and its own configuration passes.
 
-| Row | Limit | Worst figure | Corner and point |
-|---|---|---|---|
-| vout_trimmed | 1.5 % | 0.32 % | tt, 85 C, 1.32 V, VREF 0.618 V, sample 1 |
-| quiescent_current | 50 uA | 49.6 uA | tt |
-| load_undershoot / load_overshoot | 150 mV | 124.7 / 132.3 mV | ff, 1.08 V |
-| load step at the other two temperatures (own rows) | 150 mV | 136.7 / 143.4 mV | ss, 85 C, 1.08 V |
-| load step with no load capacitor (own rows) | 150 mV | 161.6 / 162.6 mV, missed, pending | ss, 85 C, 1.08 V |
-| phase_margin | 45 deg | 46.3 deg | ff, 0 mA, 100 pF, -40 C, 1.32 V |
-| kick_ring (own row) | 0.23 | 0.189 | tt, 0 mA, 100 pF |
-| wake_up | 3 us | 2.43 us | ss, 1.08 V |
-| startup | 3 us | 2.59 us | ss |
-| psrr | -25 dB | -36.0 dB | ss, 100 pF, 85 C, 1.08 V |
-| model_yield | 99 % | 100 % of 2000 modelled parts | every corner |
-| model_curve | 1.5 mV | 0.0028 mV | tt |
-| function_typ / function_all | 2 % | 0.11 % at tt, 0.35 % over all | ss, 100 pF |
-| trim_monotonic | 0.001 mV | 2.89 mV | ss |
-| trim_range_low / high | 0.855 / 0.945 V | 0.852 / 0.948 V | ff / ss |
-| disabled_gate / disabled_pulldown | 10 mV / 1 uA | 0.05 mV / 0.026 uA | ff |
-| disabled_current (stretch) | 2 uA | 0.53 uA | ff |
-| output_noise (stretch) | 60 uV | 37.2 uV, an estimate from .noise | ss, 10 mA |
-| logic_bench / logic_reset | 0 / 0 | 0 failures / 0 unknown outputs | Icarus |
-| flow_routing | 0 | 0 violations | OpenROAD |
-| setup and hold slack, slow and fast, 5 % derate | 0 ns | 4.31 ns worst (hold, fast) | OpenROAD and OpenSTA |
+| Row | Limit | Worst figure | Corner and point | Source |
+| --- | --- | --- | --- | --- |
+| vout_trimmed | 1.5 % | 0.32 % | tt, 85 C, 1.32 V, VREF 0.618 V, sample 1 | transistors, core extracted, other blocks schematic |
+| quiescent_current | 50 uA | 49.6 uA | tt | transistors, core extracted, other blocks schematic |
+| load_undershoot / load_overshoot | 150 mV | 124.7 / 132.3 mV | ff, 1.08 V | transistors, core extracted, other blocks schematic |
+| load step at the other two temperatures (own rows) | 150 mV | 136.7 / 143.4 mV | ss, 85 C, 1.08 V | transistors, core extracted, other blocks schematic |
+| load step with no load capacitor (own rows) | 150 mV | 161.6 / 162.6 mV, missed, pending | ss, 85 C, 1.08 V | transistors, core extracted, other blocks schematic |
+| phase_margin | 45 deg | 46.3 deg | ff, 0 mA, 100 pF, -40 C, 1.32 V | transistors, core extracted, other blocks schematic |
+| kick_ring (own row) | 0.23 | 0.189 | tt, 0 mA, 100 pF | transistors, core extracted, other blocks schematic |
+| wake_up | 3 us | 2.43 us | ss, 1.08 V | transistors, core extracted, other blocks schematic |
+| startup | 3 us | 2.59 us | ss | transistors, core extracted, other blocks schematic |
+| psrr | -25 dB | -36.0 dB | ss, 100 pF, 85 C, 1.08 V | transistors, core extracted, other blocks schematic |
+| model_yield | 99 % | 100 % of 2000 modelled parts | every corner | model, parameters from block runs (core extracted, ladder schematic) |
+| model_curve | 1.5 mV | 0.0028 mV | tt | model, parameters from block runs (core extracted, ladder schematic) |
+| function_typ / function_all | 2 % | 0.11 % at tt, 0.35 % over all | ss, 100 pF | transistors, core extracted, other blocks schematic |
+| trim_monotonic | 0.001 mV | 2.89 mV | ss | transistors, core extracted, other blocks schematic |
+| trim_range_low / high | 0.855 / 0.945 V | 0.852 / 0.948 V | ff / ss | transistors, core extracted, other blocks schematic |
+| disabled_gate / disabled_pulldown | 10 mV / 1 uA | 0.05 mV / 0.026 uA | ff | transistors, core extracted, other blocks schematic |
+| disabled_current (stretch) | 2 uA | 0.53 uA | ff | transistors, core extracted, other blocks schematic |
+| output_noise (stretch) | 60 uV | 37.2 uV, an estimate from .noise | ss, 10 mA | transistors, core extracted, other blocks schematic |
+| logic_bench / logic_reset | 0 / 0 | 0 failures / 0 unknown outputs | Icarus | Icarus, RTL and gate netlist |
+| flow_routing | 0 | 0 violations | OpenROAD | OpenROAD flow, routed |
+| setup and hold slack, slow and fast, 5 % derate | 0 ns | 4.31 ns worst (hold, fast) | OpenROAD and OpenSTA | OpenROAD flow, routed |
 
 Four planted faults stand in the configurations and are caught in the same run: two ladder
 taps swapped (trim_monotonic), one trim unit drawn twice as long (model_curve), the decoder
