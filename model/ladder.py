@@ -2,17 +2,21 @@
 
 import numpy as np
 
-TAPS = 32
+from trim.procedure import (ABOVE_LONG_UNITS, ABOVE_SHORT_UNITS, BELOW_LONG_UNITS, BELOW_SHORT_UNITS,
+                            CODES as TAPS)
 
-# string from VOUT down, one entry per unit, as scripts/ladder_netlist.py draws it
-KINDS = ("long",) * 12 + ("short",) * 4 + ("short",) * (TAPS - 1) + ("short",) * 5 + ("long",) * 26
+# string from VOUT down, one entry per unit, with the unit counts of the production step table
+ABOVE = ABOVE_LONG_UNITS + ABOVE_SHORT_UNITS
+BELOW = BELOW_SHORT_UNITS + BELOW_LONG_UNITS
+KINDS = (("long",) * ABOVE_LONG_UNITS + ("short",) * ABOVE_SHORT_UNITS + ("short",) * (TAPS - 1)
+         + ("short",) * BELOW_SHORT_UNITS + ("long",) * BELOW_LONG_UNITS)
 UNITS = len(KINDS)
 SHORT = np.array([kind == "short" for kind in KINDS])
 LONG = ~SHORT
 
 # node names of the ladder subcircuit along the string; unit i lies between node i and node i + 1
-NODES = (["VOUT"] + [f"top{k}" for k in range(1, 16)] + [f"tap{c}" for c in range(TAPS)]
-         + [f"bot{k}" for k in range(1, 31)] + ["foot"])
+NODES = (["VOUT"] + [f"top{k}" for k in range(1, ABOVE)] + [f"tap{c}" for c in range(TAPS)]
+         + [f"bot{k}" for k in range(1, BELOW)] + ["foot"])
 
 # unit index just below tap 0
 FIRST_TAP = NODES.index("tap0")

@@ -20,6 +20,7 @@ DECKS = ROOT / "benches" / "model"
 PARTS = 2000
 PART_SEED = 7
 LIMIT_PCT = 1.5
+VREF_V = 0.6
 
 # mismatch samples: ladder copies in one run, each its own draw, and the loop one run a
 # sample, since its operating point takes far longer for several copies together
@@ -64,10 +65,8 @@ class Bench:
         """Unit and foot resistances of each string at each point: {(temp, supply): [(units, foot)]}."""
         strings, prints = [], []
         for n in range(1, copies + 1):
-            selects = ["vin" if code == MID_CODE else "0" for code in range(ladder.TAPS)]
-            selects += ["0" if code == MID_CODE else "vin" for code in range(ladder.TAPS)]
             strings.append(f"vo{n} out{n} 0 0.9")
-            strings.append(f"x{n} vin 0 out{n} vfb{n} vin\n+ " + " ".join(selects) + " ladder")
+            strings.append(f"x{n} vin 0 out{n} vfb{n} vin\n+ {mid_code_selects()} ladder")
             nodes = [f"v(out{n})"] + [f"v(x{n}.{node})" for node in ladder.NODES[1:]]
             prints.append(f"    print i(vo{n}) " + " ".join(nodes))
         log = self.simulate("ladder.sp", f"ladder_{'mismatch' if copies > 1 else 'nominal'}", header=header,
@@ -93,9 +92,7 @@ class Bench:
     # noise and the transistors' curve
 
     def noise(self):
-        selects = ["vin" if code == MID_CODE else "0" for code in range(ladder.TAPS)]
-        selects += ["0" if code == MID_CODE else "vin" for code in range(ladder.TAPS)]
-        string = "xladder vin 0 vout vfb vin\n+ " + " ".join(selects) + " ladder"
+        string = f"xladder vin 0 vout vfb vin\n+ {mid_code_selects()} ladder"
         spectrum = self.folder / "model_noise.txt"
         spectrum.unlink(missing_ok=True)
         self.simulate("noise.sp", "noise", header=self.nominal, netlist=self.netlist, ladder=string,
@@ -109,6 +106,13 @@ class Bench:
                             top=ROOT / "spice" / "sigma_rail.sp")
         found = spice.table(log, ["v(vout)"], [(str(code),) for code in range(ladder.TAPS)])
         return np.array([found[(str(code),)][0] for code in range(ladder.TAPS)])
+
+
+def mid_code_selects():
+    """The ladder's sel and sel_n pins with code 16 selected, tied to VIN or ground."""
+    selects = ["vin" if code == MID_CODE else "0" for code in range(ladder.TAPS)]
+    selects += ["0" if code == MID_CODE else "vin" for code in range(ladder.TAPS)]
+    return " ".join(selects)
 
 
 def _word(number):
@@ -145,7 +149,7 @@ def parameters(bench):
         points += [(temp, supply, TRIM_LOAD) for supply in SUPPLIES if supply != TRIM_VIN]
         points += [(temp, SUPPLIES[0], LOADS[-1]), (temp, SUPPLIES[-1], LOADS[0])]
     vout = bench.loop(bench.nominal, "loop_nominal", beta, ladder_ohm, points)
-    offset_v = np.array([extract.input_offset(vout[(t, TRIM_VIN, TRIM_LOAD)], beta, 0.6) for t in TEMPS])
+    offset_v = np.array([extract.input_offset(vout[(t, TRIM_VIN, TRIM_LOAD)], beta, VREF_V) for t in TEMPS])
     load_v = np.array([[vout[(t, TRIM_VIN, i)] - vout[(t, TRIM_VIN, TRIM_LOAD)] for i in LOADS] for t in TEMPS])
     line_v = np.array([[vout[(t, s, TRIM_LOAD)] - vout[(t, TRIM_VIN, TRIM_LOAD)] for s in SUPPLIES] for t in TEMPS])
 
@@ -154,7 +158,7 @@ def parameters(bench):
     for seed in range(LOOP_SEED, LOOP_SEED + LOOP_SAMPLES):
         samples.append(bench.loop(bench.mismatch[seed], f"loop_seed{seed}", beta, ladder_ohm,
                                   [(temp, TRIM_VIN, TRIM_LOAD) for temp in TEMPS]))
-    offsets = {t: extract.input_offset([sample[(t, TRIM_VIN, TRIM_LOAD)] for sample in samples], beta, 0.6)
+    offsets = {t: extract.input_offset([sample[(t, TRIM_VIN, TRIM_LOAD)] for sample in samples], beta, VREF_V)
                for t in TEMPS}
     offset_sigma_v = extract.offset_sigma(offsets[TRIM_TEMP])
     drift_sigma = extract.drift_sigma(offsets[TEMPS[0]], offsets[TEMPS[-1]], TEMPS[0], TEMPS[-1])
@@ -189,7 +193,7 @@ def separable_residual(regulator, vout, beta):
     for (temp, supply, load), value in vout.items():
         separable = float(regulator.vout(nominal, MID_CODE, temp, supply, load)[0])
         ratio = float(regulator.ratio(nominal, MID_CODE, temp, supply)[0])
-        residual = max(residual, abs(separable - (0.6 + extract.input_offset(value, beta, 0.6)) * ratio))
+        residual = max(residual, abs(separable - (VREF_V + extract.input_offset(value, beta, VREF_V)) * ratio))
     return residual
 
 
