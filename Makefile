@@ -34,8 +34,8 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -v
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_trim_procedure.py
 
-# whole regulator at typical through enable and load steps
-sim: netlists
+# whole regulator at typical through enable and load steps, on the extracted core
+sim: netlists layout
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
 # Both configurations always run, so that one verdict never hides the other.

@@ -84,10 +84,26 @@ sign-off's header and netlist, the top level ``spice/sigma_rail.sp`` and the ben
 (VREF through 10 kOhm and 0.5 pF, EN and the code through 1 kOhm, and a 1 mA load), and loads it
 once into the shared ngspice library. The procedure runs against that circuit at 1.2 V and
 27 C, in one transient at 1 mA that stops for each reading: code 16 is read at the operating
-point (0.2 us in), every later code 3 us after it was set. The trimmed part is then set to the row's supply and temperature, and a transient of
-8.5 us steps the load from 1 mA to zero to 10 mA with 1 us ramps. VOUT is averaged over the
-last 0.5 us before each ramp (``v_one``, ``v_zero``, ``v_ten``), and ``vout_error_pct`` is the
-worst of the three from 0.9 V. Code, supply and temperature change only by ``alter`` and
+point (0.2 us in), every later code 3 us after it was set.
+
+The trimmed part is then measured once at every condition of the row, as a tester meets a
+part: one transient of 20.5 us at each of -40, 27 and 85 C. At 1.08 V the load steps from
+1 mA to zero and then to 10 mA; VIN then ramps to 1.32 V at 10 mA, and the load steps back to
+zero and to 1 mA. Every ramp takes 1 us, and VOUT is averaged over the last 0.5 us of the 3 us
+after each ramp. The bench prints the 18 averages (``v_1080_m40_1ma`` and so on), the largest
+change between zero and 10 mA at any supply and temperature (``load_regulation_mv``), the
+largest change between 1.08 and 1.32 V at any temperature and load (``line_regulation_mv``),
+and ``vout_error_pct``, the worst of the 18 from 0.9 V. A run is one mismatch sample and one
+VREF, so the row's 30 runs are 30 parts, each trimmed once.
+
+VIN ramps inside the transient because a fresh operating point at 1.32 V costs more than the
+ramp, and at ss, -40 C it needed dynamic gmin stepping (50 s of CPU time on one run). On
+mismatch sample 1 at tt with VREF 0.582 V the ramped transient gave every one of the 18
+averages within 0.1 uV of a version that ran a separate transient with its own operating point
+at each supply. The deck uses the KLU solver, which gave the same code and the same 18
+averages to the last digit as the default solver on that sample and on the nominal part at ss
+with VREF 0.618 V, in about two thirds of the CPU time (40 against 60 s at ss).
+Code, supply and temperature change only by ``alter`` and
 ``option``, never by ``reset``, because a reset reads the netlist again and could draw a new
 mismatch sample, so the part measured would not be the part trimmed. Any ngspice error, an
 analysis that makes no new plot or runs at the wrong temperature, a missing or non-finite value,
@@ -104,7 +120,7 @@ both, the command then also reading at operating points, on 21 points of the row
 samples 1 to 3). Every ``vout_error_pct`` agreed to the last digit printed, and so did the code
 and the three window averages at the 17 points where the deck's log was at hand. In five runs
 side by side on the same loaded machine, the command took 20 to 28 s of CPU time and the deck
-20 to 34 s. The whole row (180 runs) has not been run with the command. The two can still
+20 to 34 s. The row then had 180 runs, and it was not run whole with the command at the time. The two can still
 differ on a rare part, because the command's half step is the nominal one at the picked code
 (1.54 to 1.71 mV). A pick that misses by an amount between the two thresholds is then
 corrected by one and not by the other. None of the 21 points did.

@@ -26,11 +26,22 @@ FIRST_READING_S = 0.2e-6
 SETTLING_S = 3e-6
 TRIM_READINGS = 3
 
-# In the row's transient the load is 1 mA, then zero, then 10 mA, with 1 us ramps so that the
-# loop follows, and each window is the last 0.5 us of 3 us after its ramp, where the output is a
-# settled DC point.
-ROW_LOAD = "[ 0 1m 0.5u 1m 1.5u 0 4.5u 0 5.5u 10m 8.5u 10m ]"
-WINDOWS = (("v_one", "0.2u", "0.5u"), ("v_zero", "4.0u", "4.5u"), ("v_ten", "8.0u", "8.5u"))
+# The trimmed part is measured as a tester meets it, in one transient at each temperature. At
+# 1.08 V the load steps from 1 mA to zero and then to 10 mA, VIN then ramps to 1.32 V at 10 mA,
+# and the load steps back to zero and to 1 mA. Every ramp takes 1 us, so that the loop follows,
+# and each window is the last 0.5 us of 3 us after its ramp, where the output is a settled DC
+# point. A fresh operating point at each supply would cost more than the ramp, and at ss, -40 C,
+# 1.32 V it needs gmin stepping.
+ROW_TEMPS_C = (-40.0, 27.0, 85.0)
+LOW_SUPPLY_V, HIGH_SUPPLY_V = 1.08, 1.32
+ROW_SUPPLY = (f"[ 0 {LOW_SUPPLY_V} 8.5u {LOW_SUPPLY_V} 9.5u {HIGH_SUPPLY_V} "
+              f"20.5u {HIGH_SUPPLY_V} ]")
+ROW_LOAD = "[ 0 1m 0.5u 1m 1.5u 0 4.5u 0 5.5u 10m 12.5u 10m 13.5u 0 16.5u 0 17.5u 1m 20.5u 1m ]"
+ROW_STOP = "20.5u"
+LOADS = {"0ma": 0.0, "1ma": 1e-3, "10ma": 1e-2}
+WINDOWS = ((LOW_SUPPLY_V, "1ma", "0.2u", "0.5u"), (LOW_SUPPLY_V, "0ma", "4.0u", "4.5u"),
+           (LOW_SUPPLY_V, "10ma", "8.0u", "8.5u"), (HIGH_SUPPLY_V, "10ma", "12.0u", "12.5u"),
+           (HIGH_SUPPLY_V, "0ma", "16.0u", "16.5u"), (HIGH_SUPPLY_V, "1ma", "20.0u", "20.5u"))
 
 BENCH = """\
 * sigma-rail trim bench, written by scripts/trim_bench.py
@@ -38,17 +49,17 @@ BENCH = """\
 .include "{netlist}"
 .include "{root}/spice/sigma_rail.sp"
 {vref_default}
-vin vin 0 {supply}
+vin vin 0 pwl(0 {supply} 1 {supply})
 vrefsrc vref_src 0 {{vref}}
 rref vref_src vref 10k
 cref vref 0 0.5p
-ven en_src 0 {supply}
+ven en_src 0 pwl(0 {supply} 1 {supply})
 ren en_src en 1k
-vt4 t4_src 0 {supply}
-vt3 t3_src 0 0
-vt2 t2_src 0 0
-vt1 t1_src 0 0
-vt0 t0_src 0 0
+vt4 t4_src 0 pwl(0 {supply} 1 {supply})
+vt3 t3_src 0 pwl(0 0 1 0)
+vt2 t2_src 0 pwl(0 0 1 0)
+vt1 t1_src 0 pwl(0 0 1 0)
+vt0 t0_src 0 pwl(0 0 1 0)
 rt4 t4_src trim4 1k
 rt3 t3_src trim3 1k
 rt2 t2_src trim2 1k
@@ -56,6 +67,8 @@ rt1 t1_src trim1 1k
 rt0 t0_src trim0 1k
 xdut vin 0 vref en trim4 trim3 trim2 trim1 trim0 vout sigma_rail
 iload vout 0 pwl(0 1m 1 1m)
+* KLU gives the same readings as the default solver at tt and ss, in two thirds of the time
+.options klu
 .end
 """
 
@@ -172,18 +185,23 @@ def environment(name):
     return value
 
 
-def set_code(spice, code, volts):
+def supply_profile(level):
+    """A PWL held at a level, or the row's supply profile for level None."""
+    return ROW_SUPPLY if level is None else f"[ 0 {level!r} 1 {level!r} ]"
+
+
+def set_code(spice, code, level):
+    """Code pins high at a level (None: following the row's supply), low at 0 V. The sources are
+    PWL, since a DC value set by alter would not ramp."""
     for bit in range(CODE_BITS):
-        level = volts if code >> bit & 1 else 0
-        spice.command(f"alter vt{bit} dc = {level!r}")
+        profile = supply_profile(level) if code >> bit & 1 else supply_profile(0)
+        spice.command(f"alter @vt{bit}[pwl] = {profile}")
 
 
 def run():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     folder = Path(environment("SIGNOFF_DIR"))
-    supply = float(environment("SIGNOFF_VDD"))
-    temperature = float(environment("SIGNOFF_TEMP"))
     init_folder = environment("SPICE_USERINIT_DIR")
     if not (Path(init_folder) / ".spiceinit").is_file():
         raise SimulationError(f"{init_folder} holds no .spiceinit")
@@ -226,30 +244,52 @@ def run():
     for code, volts in result.readings:
         print(f"trim reading at code {code}: {volts:.7f} V", file=sys.stderr)
 
-    # trimmed part at the row's supply and temperature
-    set_code(spice, result.code, supply)
-    spice.command(f"alter vin dc = {supply!r}")
-    spice.command(f"alter ven dc = {supply!r}")
-    spice.command(f"option temp = {temperature!r}")
+    # the trimmed part at every supply, temperature and load
+    set_code(spice, result.code, None)
+    for source in ("vin", "ven"):
+        spice.command(f"alter @{source}[pwl] = {ROW_SUPPLY}")
     spice.command(f"alter @iload[pwl] = {ROW_LOAD}")
-    spice.analysis("tran 50n 8.5u", temperature)
-    figures = {}
-    for name, start, stop in WINDOWS:
-        spice.command(f"meas tran {name} avg v(vout) from={start} to={stop}")
-        figures[name] = spice.value(name)
-    worst = max(abs(volts - TARGET_V) for volts in figures.values())
-    return figures, result.code, 100 * worst / TARGET_V
+    points = {}
+    for temperature in ROW_TEMPS_C:
+        spice.command(f"option temp = {temperature!r}")
+        spice.analysis(f"tran 50n {ROW_STOP}", temperature)
+        for supply, load_tag, start, stop in WINDOWS:
+            name = f"w{round(supply * 1000)}_{load_tag}"
+            spice.command(f"meas tran {name} avg v(vout) from={start} to={stop}")
+            points[supply, temperature, LOADS[load_tag]] = spice.value(name)
+    return points, result.code
+
+
+def point_name(supply, temperature, load):
+    temp_tag = f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
+    load_tag = next(tag for tag, value in LOADS.items() if value == load)
+    return f"v_{round(supply * 1000)}_{temp_tag}_{load_tag}"
+
+
+def summary(points):
+    """Worst error from the target in percent, and the largest load and line changes in mV."""
+    error_pct = 100 * max(abs(volts - TARGET_V) for volts in points.values()) / TARGET_V
+    supplies = (LOW_SUPPLY_V, HIGH_SUPPLY_V)
+    light, heavy = min(LOADS.values()), max(LOADS.values())
+    load_mv = max(abs(points[supply, temp, light] - points[supply, temp, heavy])
+                  for supply in supplies for temp in ROW_TEMPS_C) * 1000
+    line_mv = max(abs(points[HIGH_SUPPLY_V, temp, load] - points[LOW_SUPPLY_V, temp, load])
+                  for temp in ROW_TEMPS_C for load in LOADS.values()) * 1000
+    return error_pct, load_mv, line_mv
 
 
 def main():
     try:
-        figures, code, error_pct = run()
+        points, code = run()
     except (SimulationError, TrimError, OSError) as error:
         print(f"Error: trim bench: {error}", file=sys.stderr)
         return 1
-    for name, volts in figures.items():
-        print(f"{name} = {volts:.10e}")
+    for (supply, temperature, load), volts in points.items():
+        print(f"{point_name(supply, temperature, load)} = {volts:.10e}")
+    error_pct, load_mv, line_mv = summary(points)
     print(f"trim_code = {code}")
+    print(f"load_regulation_mv = {load_mv:.10e}")
+    print(f"line_regulation_mv = {line_mv:.10e}")
     print(f"vout_error_pct = {error_pct:.10e}")
     usage = resource.getrusage(resource.RUSAGE_SELF)
     print(f"CPU time {usage.ru_utime + usage.ru_stime:.1f} s", file=sys.stderr)
