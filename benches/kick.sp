@@ -11,7 +11,8 @@ iload vout 0 {iload}
 ikick vout 0 pwl(0 0 0.2u 0 0.21u {kick} 2.2u {kick} 2.21u 0)
 cl vout 0 {cload + 1f}
 
-.options method=gear reltol=1e-4
+* KLU gave the figures of the default solver on this deck, in 55 to 95 % of its time (ss, one point)
+.options method=gear reltol=1e-4 klu
 .save v(vout)
 
 * Each kick gives a first deviation from the new settled value and, if the
