@@ -52,9 +52,10 @@ composite: netlists
 crossings: netlists
 	$(PYTHON) scripts/crossings.py
 
-# the datasheet's plots, from the run folders of the last `make test`
+# the datasheet's plots and tables, from the run folders of the last `make test`
 datasheet:
 	$(PYTHON) scripts/datasheet_plots.py
+	$(PYTHON) scripts/datasheet_table.py
 
 clean:
 	rm -rf build

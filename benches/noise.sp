@@ -16,6 +16,15 @@ iload vout 0 {iload}
 .control
 op
 noise v(vout) vin dec 20 100 100k
+
+* Density at two points of the sweep, which has 20 points a decade from 100 Hz, so 1 kHz
+* and 100 kHz are points of it. A mask with no point divides by zero and voids the run.
+setplot noise1
+let at_1k = abs(log10(frequency) - 3) lt 0.01
+let at_100k = abs(log10(frequency) - 5) lt 0.01
+let density_1k_nv = 1e9 * vecmax(at_1k * onoise_spectrum) / vecmax(at_1k)
+let density_100k_nv = 1e9 * vecmax(at_100k * onoise_spectrum) / vecmax(at_100k)
+print density_1k_nv density_100k_nv
 setplot noise2
 let vnoise_uvrms = onoise_total * 1e6
 print vnoise_uvrms

@@ -20,5 +20,6 @@ let rejection = db(v(vout))
 wrdata psrr_curve.txt rejection
 meas ac psrr_db find rejection at=100k
 meas ac psrr_1k_db find rejection at=1k
+meas ac psrr_1meg_db find rejection at=1meg
 .endc
 .end

@@ -73,16 +73,75 @@ samples.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one run of the sign-off on the whole regulator, in which the
-core (error amplifier and composite transistor) is the extracted layout and the ladder, bias,
-enable stage and decoder are their schematics. The model rows come from the Python model with
-parameters from block runs at each corner, the logic rows from Icarus and the OpenROAD flow.
+Every figure below comes from one whole run of the sign-off, named above the first table, in
+which the core (error amplifier and composite transistor) is the extracted layout and the
+ladder, bias, enable stage and decoder are their schematics. Each parameter is given with its
+minimum and maximum over the three corners, every supply, temperature, load and capacitor
+point that the runs of its bench cover, and their mismatch samples. The typical figure is the
+tt corner at 27 C and the nominal sample, at 1.2 V unless its conditions name other supplies.
+Where the typical runs cover several points (two supplies, two loads, two load capacitors),
+the worse of them is given, so a typical figure is never the best case. The Runs column names
+the run folder of each figure, as corner and point, so any figure can be traced to its
+run.log and run.sp.
+
+Load and line regulation and the output voltage come from the trim bench, which trims one part
+once at 1.2 V, 27 C and 1 mA, as the production procedure does (doc/trim.rst), and then
+measures it at 1.08 and 1.32 V, -40, 27 and 85 C, and 0, 1 and 10 mA. They are therefore the
+figures of a trimmed part and hold its trim code over the whole range. Both are signed. Load
+regulation is positive when VOUT falls with load, and line regulation is positive when VOUT
+rises with VIN. The trim step and range are those of the untrimmed ladder, code 0 to 31 at
+VREF 0.6 V. The noise figures are estimates from .noise with the bench's 10 kOhm reference
+source, which contributes to them.
 
 .. include:: datasheet_table.rst
+   :start-after: .. part: characteristics
+   :end-before: .. part: quiescent current over temperature
+
+Quiescent current over temperature
+----------------------------------
+
+The specification bounds the quiescent current at the typical corner and 27 C only, where it
+is met. Over temperature it changes a great deal, and most of the rise comes from the standing
+sink on VOUT, which holds the phase margin at zero load when hot and grows with temperature on
+purpose (doc/failures/zero-load-margin-hot.rst). The current at 85 C is therefore well above
+the 50 uA of the typical corner, and the slow, cold corner draws the least. Each corner is
+given at its own supply, at zero load with EN high, taken from a transient as the
+specification asks. These runs are the project's own rows ``quiescent_current_temps_tt`` and
+``quiescent_current_temps``, which gate nothing.
+
+.. include:: datasheet_table.rst
+   :start-after: .. part: quiescent current over temperature
+   :end-before: .. part: mismatch
+
+Spread over mismatch
+--------------------
+
+The phase margin at zero load into 100 pF is the thinnest point of the loop, and the quiescent
+current is set by translinear loops in weak inversion, so both are run with mismatch samples
+at fixed seeds. The trimmed output error is run with five samples at each corner and each
+end of the VREF range. Each line below is one point of those rows, with the sample standard
+deviation, and the nominal sample's figure where the run holds it.
+
+.. include:: datasheet_table.rst
+   :start-after: .. part: mismatch
+   :end-before: .. part: sign-off rows
+
+Sign-off rows
+-------------
+
+The specification's rows and the project's own, as the sign-off judged them in the same run,
+with the worst figure of each and where it was found. The model rows come from the Python
+model with parameters from block runs at each corner, the logic rows from Icarus and the
+OpenROAD flow.
+
+.. include:: datasheet_table.rst
+   :start-after: .. part: sign-off rows
 
 A missed row stays printed as missed and is listed in signoff/pending with its reason. The
 rows with no load capacitor (``load_undershoot_0pf``, ``load_overshoot_0pf``) are the
-project's own and go beyond the specification's load step, which is into 100 pF.
+project's own and go beyond the specification's load step, which is into 100 pF. The rows
+named ``_typ`` and ``_temps`` add the typical point and the temperatures that the tables
+above need, and ``core_area`` gives the core's bounding box.
 
 Wake from a floating output
 ---------------------------
@@ -113,15 +172,17 @@ and the standing sink bring VOUT down to 0.9 V.
      - 3.05 us
      - 1.76 mA
 
-The peak VIN current (inrush) of the ordinary wake and of the start-up are printed by their
-benches as ``inrush_ma``. In the CI run named above the wake into 900 Ohm and 100 pF drew at
-most 23.2 mA from VIN (ss, 1.32 V) and 9.7 mA at least (ff, 1.08 V), and the start-up with EN
-tied to VIN at most 1.54 mA (ff), because there the bias and the loop rise with the supply.
+The peak VIN current (inrush) of the ordinary wake and of the start-up are in the table of
+electrical characteristics. The wake draws far more than the start-up. At EN the bias comes up
+with VIN already present, and the pull path drives the pass gate down before the push path
+follows, so the output capacitor is charged at several times the full load. In a start-up
+with EN tied to VIN the bias and the loop rise with the supply, and the current stays near the
+load's.
 
-The wake-up plot shows how the output comes up. About 0.15 to 0.35 us after EN (bias start-up) the pass
-gate is pulled down hard and VOUT jumps to 0.6 to 0.8 V, dips once while the error amplifier's
-outputs catch up, and then follows the loop to 0.9 V. The slow corner is the last to settle,
-2.43 us after EN at 1.08 V.
+The wake-up plot shows how the output comes up. About 0.15 to 0.35 us after EN (bias
+start-up) the pass gate is pulled down hard and VOUT jumps to 0.6 to 0.8 V, dips once while
+the error amplifier's outputs catch up, and then follows the loop to 0.9 V. The slow corner at
+1.08 V is the last to settle.
 
 Area
 ----

@@ -93,8 +93,8 @@ layout, runs our own layout-rule check and unit tests, and then the sign-off who
 configurations: `signoff run signoff/sigma_rail.toml` (the regulator) and `signoff run
 signoff/core.toml` (the drawn core). `make composite` and `make crossings` run the longer
 sweeps behind doc/composite_analysis.rst and doc/crossings.rst. `make datasheet` draws the
-datasheet's plots from the run folders of the last `make test`, and `python3
-scripts/datasheet_table.py` writes its table from the same run.
+datasheet's plots and writes its tables (scripts/datasheet_plots.py and
+scripts/datasheet_table.py) from the run folders of the last `make test`.
 
 The project needs `signoff`, the sign-off command installed on the design machines, with
 ngspice and its shared library, Yosys, Magic, netgen, KLayout with its Python module, Icarus
