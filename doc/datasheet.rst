@@ -101,10 +101,10 @@ Quiescent current over temperature
 ----------------------------------
 
 The specification bounds the quiescent current at the typical corner and 27 C only, where it
-is met. Over temperature it changes a great deal, and most of the rise comes from the standing
-sink on VOUT, which holds the phase margin at zero load when hot and grows with temperature on
-purpose (doc/failures/zero-load-margin-hot.rst). The current at 85 C is therefore well above
-the 50 uA of the typical corner, and the slow, cold corner draws the least. Each corner is
+is met. Over temperature it rises steeply. One part of the rise is the standing sink on VOUT,
+which holds the phase margin at zero load when hot and is made to grow with temperature
+(doc/failures/zero-load-margin-hot.rst). The current at 85 C is well above the 50 uA of the
+typical corner, and the slow, cold corner draws the least. Each corner is
 given at its own supply, at zero load with EN high, taken from a transient as the
 specification asks. These runs are the project's own rows ``quiescent_current_temps_tt`` and
 ``quiescent_current_temps``, which gate nothing.
