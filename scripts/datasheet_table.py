@@ -94,31 +94,35 @@ class Run:
     def where(self):
         return self.point() + (f" sample {self.sample}" if self.sample else "")
 
+    @property
+    def log(self):
+        """A deck's output is run.log, a command's is command.log."""
+        for name in ("run.log", "command.log"):
+            if (self.folder / name).is_file():
+                return self.folder / name
+        raise TableError(f"missing {self.folder / 'run.log'} (or command.log)")
+
+    def lines(self):
+        if self.printed is None:
+            self.printed = {}
+            for line in self.log.read_text(errors="replace").splitlines():
+                if found := PRINTED.match(line):
+                    self.printed.setdefault(found[1].lower(), []).append(found[2])
+        return self.printed
+
     def number(self, name):
         """The one value printed as 'name = number' in this run's log."""
-        if self.printed is None:
-            self.printed = read_log(self.folder / "run.log")
-        texts = self.printed.get(name)
+        texts = self.lines().get(name)
         if not texts:
-            raise TableError(f"{self.folder / 'run.log'}: no line '{name} = number'")
+            raise TableError(f"{self.log}: no line '{name} = number'")
         values = set()
         for text in texts:
             if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
-                raise TableError(f"{self.folder / 'run.log'}: '{name} = {text}' is not a finite number")
+                raise TableError(f"{self.log}: '{name} = {text}' is not a finite number")
             values.add(float(text))
         if len(values) > 1:
-            raise TableError(f"{self.folder / 'run.log'}: {name} is printed {len(texts)} times with different values")
+            raise TableError(f"{self.log}: {name} is printed {len(texts)} times with different values")
         return values.pop()
-
-
-def read_log(path):
-    if not path.is_file():
-        raise TableError(f"missing {path}")
-    printed = {}
-    for line in path.read_text(errors="replace").splitlines():
-        if found := PRINTED.match(line):
-            printed.setdefault(found[1].lower(), []).append(found[2])
-    return printed
 
 
 def parse_folder(bench, folder, name, corners):
@@ -166,19 +170,17 @@ def printed(name):
 
 def trim_points(run):
     """VOUT at every supply, temperature and load of the trim bench, {(mV, C, mA): volts}, and the two supplies."""
-    if run.printed is None:
-        run.printed = read_log(run.folder / "run.log")
     points = {}
-    for name in run.printed:
+    for name in run.lines():
         if found := TRIM_POINT.fullmatch(name):
             points[int(found[1]), TRIM_TEMPS[found[2]], TRIM_LOADS[found[3]]] = run.number(name)
     supplies = sorted({mv for mv, _, _ in points})
     if len(supplies) != 2:
-        raise TableError(f"{run.folder / 'run.log'}: the trim points need two supplies, and there are {len(supplies)}")
+        raise TableError(f"{run.log}: the trim points need two supplies, and there are {len(supplies)}")
     wanted = {(mv, temp, load) for mv in supplies for temp in TRIM_TEMPS.values() for load in TRIM_LOADS.values()}
     if missing := sorted(wanted - points.keys()):
         mv, temp, load = missing[0]
-        raise TableError(f"{run.folder / 'run.log'}: {len(missing)} of the trim points are missing, "
+        raise TableError(f"{run.log}: {len(missing)} of the trim points are missing, "
                          f"first VIN {mv} mV, {temp:g} C, {load:g} mA")
     return points, supplies
 
@@ -198,7 +200,7 @@ def agree(run, name, values):
     printed_mv = run.number(name)
     largest = max(abs(number) for number, _, _ in values)
     if abs(largest - printed_mv) > AGREEMENT_MV:
-        raise TableError(f"{run.folder / 'run.log'}: {name} = {printed_mv:g}, but its points give {largest:g} mV")
+        raise TableError(f"{run.log}: {name} = {printed_mv:g}, but its points give {largest:g} mV")
     return values
 
 
@@ -402,7 +404,8 @@ def run_name(folder, config, sim):
         if not sim:
             raise TableError(f"missing {report}; run the sign-off first")
         dirty = bool(git("status", "--porcelain", "--untracked-files=no"))
-        return f"signoff sim runs of {shown(config)} on commit {commit}" + " with changes not committed" * dirty
+        return (f"signoff sim runs of {shown(config)} (commit {commit} checked out when the table was written"
+                + ", with changes not committed" * dirty + ")")
     try:
         data = json.loads(report.read_text())
         inputs, verdict, name = data["inputs"], data["verdict"], data["name"]

@@ -35,7 +35,8 @@ def write_case(folder, case="datasheet_run.txt"):
 
 
 def log(folder, bench, run):
-    return folder / "spec" / bench / run / "run.log"
+    place = folder / "spec" / bench / run
+    return place / "command.log" if (place / "command.log").exists() else place / "run.log"
 
 
 class Case(unittest.TestCase):
@@ -173,7 +174,7 @@ class KnownAnswers(Case):
         shutil.rmtree(self.folder / "spec" / "disabled" / "ss_1p08V_m40C")
         result, text = self.script("--sim", "--corners", "tt_1p20V_27C")
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertIn("signoff sim runs of tests/cases/datasheet_config.toml on commit", text)
+        self.assertIn("signoff sim runs of tests/cases/datasheet_config.toml (commit", text)
         self.assertIn("left out", text)
         self.assertNotIn("quiescent_current", text)
 
