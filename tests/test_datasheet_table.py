@@ -227,6 +227,18 @@ class BothOrders(Case):
         self.assertEqual(self.picked("Line regulation, VOUT(1.32 V) - VOUT(1.08 V)")["typ"],
                          (-0.6, "tt_1p20V_27C, 27 C, 10 mA"))
 
+    def test_mismatch_spread(self):
+        runs = {bench: datasheet_table.read_runs(self.folder, bench, self.corners) for bench in ("loop", "iq", "trim")}
+        before = datasheet_table.mismatch(runs)
+        self.swap("iq", "tt_1p20V_27C_sample_1", "tt_1p20V_27C_sample_2")
+        self.swap("loop", "ss_1p08V_m40C_cload_1e-10_iload_0_temp_-40_vdd_1.08_sample_1",
+                  "ss_1p08V_m40C_cload_1e-10_iload_0_temp_-40_vdd_1.08_sample_2")
+        runs = {bench: datasheet_table.read_runs(self.folder, bench, self.corners) for bench in ("loop", "iq", "trim")}
+        after = datasheet_table.mismatch(runs)
+        self.assertEqual(before, after)
+        self.assertIn("     - 47.0", after)
+        self.assertIn("     - 52.0", after)
+
     def test_trim_step(self):
         self.swap("trim_sweep", "tt_1p20V_27C", "ss_1p08V_m40C")
         found = self.picked("Trim step")
