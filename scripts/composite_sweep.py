@@ -29,24 +29,29 @@ BENCHES = {
     "loop": "benches/loop.sp",
 }
 BLOCKS = ["enable", "bias", "ea", "cpt", "core", "ladder"]
+IQ_BENCH = "benches/blocks/composite_iq.sp"
+IQ_TEMPS = [-40, 27, 85]
 
 
 def fail(message):
     sys.exit(f"composite_sweep: {message}")
 
 
-def header(corner):
-    mos, res, cap, vdd, temp = CORNERS[corner]
+def header(corner, temp=None, sample=0):
+    # a sample above 0 takes the kit's mismatch libraries with that seed, as sign-off's samples do
+    mos, res, cap, vdd, corner_temp = CORNERS[corner]
+    temp = corner_temp if temp is None else temp
+    mismatch = "_mismatch" if sample else ""
     return "\n".join([
         f"* composite sweep at {corner}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{mos}",
-        f".lib {MODELS}/cornerMOShv.lib mos_{mos}",
-        f".lib {MODELS}/cornerRES.lib {res}",
-        f".lib {MODELS}/cornerCAP.lib {cap}",
-        f".lib {MODELS}/cornerHBT.lib hbt_typ",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{mos}{mismatch}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{mos}{mismatch}",
+        f".lib {MODELS}/cornerRES.lib {res}{mismatch}",
+        f".lib {MODELS}/cornerCAP.lib {cap}{mismatch}",
+        f".lib {MODELS}/cornerHBT.lib hbt_typ{mismatch}",
         f".lib {MODELS}/cornerDIO.lib dio_{mos}",
         f".include {MODELS}/sg13g2_bondpad.lib",
-        ".option seed=1 method=gear reltol=1e-4",
+        f".option seed={max(sample, 1)} method=gear reltol=1e-4",
         f".temp {temp}",
         f".param vdd={vdd}",
         ".include cells.spice",
@@ -85,15 +90,42 @@ def set_params(deck, iload, cload):
     return pattern.sub(lambda m: f"{m.group(1)}{iload}{m.group(2)}{cload}", deck, count=1)
 
 
-def run(folder, deck_text, corner, cell_text):
+def run(folder, deck_text, corner, cell_text, temp=None, sample=0):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "cells.spice").write_text(cell_text)
-    (folder / "run.sp").write_text(header(corner) + deck_text)
+    (folder / "run.sp").write_text(header(corner, temp, sample) + deck_text)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, timeout=1800)
     return folder, result.returncode
+
+
+def iq_sweep(work, args, cell_text):
+    """Branch currents at zero load: nominal at each corner and temperature, mismatch samples at tt."""
+    deck = (ROOT / IQ_BENCH).read_text()
+    jobs = [(corner, temp, 0) for corner in args.corners for temp in IQ_TEMPS]
+    jobs += [("tt_1p20V_27C", 27, sample) for sample in range(1, args.iq_samples + 1)]
+    folders = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {}
+        for corner, temp, sample in jobs:
+            folder = work / "iq" / f"{corner}_t{temp}_s{sample}"
+            folders[corner, temp, sample] = folder
+            futures[pool.submit(run, folder, deck, corner, cell_text, temp, sample)] = folder
+        for future in concurrent.futures.as_completed(futures):
+            folder, code = future.result()
+            print(f"{folder.relative_to(work)}: exit {code}", flush=True)
+
+    combined = work / "iq_figures.txt"
+    with open(combined, "w") as out:
+        for (corner, temp, sample), folder in folders.items():
+            out.write(f"iq {corner} temp={temp} sample={sample}\n")
+            out.write((folder / "run.log").read_text(errors="replace"))
+            out.write("\n")
+    table = subprocess.run([sys.executable, str(ROOT / "scripts/composite_table.py"),
+                            "--iq", "-o", args.iq_out, str(combined)])
+    return table.returncode
 
 
 def main():
@@ -103,6 +135,10 @@ def main():
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1),
                         help="parallel ngspice runs, one thread each, at most the machine's cores")
+    parser.add_argument("--iq-samples", type=int, default=0,
+                        help="run only the branch currents: each corner at -40, 27 and 85 C, and this many "
+                             "mismatch samples at tt_1p20V_27C")
+    parser.add_argument("--iq-out", default=str(ROOT / "doc/composite_iq_table.rst"))
     args = parser.parse_args()
 
     work = Path(args.work).resolve()
@@ -117,6 +153,8 @@ def main():
             fail(f"unknown corner {corner}")
 
     cell_text = cells()
+    if args.iq_samples:
+        sys.exit(iq_sweep(work, args, cell_text))
     decks = {name: (ROOT / path).read_text() for name, path in BENCHES.items()}
     jobs = []
     for corner in args.corners:

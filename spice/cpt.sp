@@ -1,5 +1,5 @@
 * sigma-rail push-pull composite power transistor
-.subckt cpt VIN VSS vgn vgp gate VOUT ib_cpt en enb
+.subckt cpt VIN VSS vgn vgp gate VOUT ib_cpt ib_ea en enb
 
 * Ib1 into node 2, mirrored 1:3 from the bias sink
 xmib ib_cpt ib_cpt VIN VIN sg13_lv_pmos w=1u l=2u ng=1         ; long L for mirror accuracy at 0.1 V headroom
@@ -25,12 +25,20 @@ xcgp vgp vgn cap_cmim w=25u l=25u                               ; 0.94 pF
 * stays above the crossover at zero load into 100 pF.
 xms1 ns ib_cpt VIN VIN sg13_lv_pmos w=1u l=2u ng=1             ; 1 uA copy of the bias
 xms2 ns ns VSS VSS sg13_lv_nmos w=1u l=2u ng=1                 ; long L, low threshold
-xms3 VOUT ns VSS VSS sg13_lv_nmos w=11u l=0.13u ng=1           ; about 5.8 uA at tt 27 C, 18 to 29 uA at 85 C; 11 um keeps the zero-load kick under 0.23 with xcg in place
+xms3 VOUT ns VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1            ; about 1.9 uA at tt 27 C; the low zero-load gain-bandwidth leaves it only the hot margin
 
 * compensation
 xcvg vgn VSS cap_cmim w=38u l=38u                              ; 2.17 pF, holds vgn's share of a VOUT swing through Cm near 0.6, which with xcg ends the inner loop's limit cycle
 xcg VOUT gate cap_cmim w=10u l=10u                             ; 0.15 pF local feedback around MP: damps the inner loop at 1 mA and 0 pF, so xcvg can be smaller and the load step faster
 xcm VOUT vgn cap_cmim w=50u l=50u                              ; 3.75 pF Miller, GBW 2 to 3 MHz with gm1 of 65 to 77 uS
+
+* load-following amplifier bias
+* A small copy of MP's current adds to the error amplifier's reference sink, so the tail and
+* folding currents, and with them the gain-bandwidth, grow with the load. At zero load the
+* copy is nil, so the amplifier runs at its low standing current there.
+xma1 na gate VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1          ; 1/1000 of MP, about 10 uA at 10 mA
+xma2 na na VSS VSS sg13_lv_nmos w=3u l=0.5u ng=3               ; 3:1 down onto ib_ea, short for a fast mirror
+xma3 ib_ea na VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 
 * disabled: gate and node 2 to VIN, sink off
 xsd1 ib_cpt en VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1

@@ -11,15 +11,15 @@ XMNR  nb nb VSS VSS sg13_lv_nmos w=2u l=2u                $ nmos unit, 0.5 uA
 XMNRX nb enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * input pair and tail
-XMT   tail nb VSS VSS sg13_lv_nmos w=18u l=2u ng=9        $ about 5 uA, nine units against the reference's lower drain voltage
+XMT   tail nb VSS VSS sg13_lv_nmos w=10u l=2u ng=5        $ about 3 uA at zero load: a low gain-bandwidth there keeps the output pair's margin
 XM1   fa inp tail VSS sg13_lv_nmos w=32u l=2u ng=8        $ weak inversion for gm, large area for offset and flicker noise
 XM2   fb inn tail VSS sg13_lv_nmos w=32u l=2u ng=8
 
 * folding current sources
-XMPT1 fa ib_ea VIN VIN sg13_lv_pmos w=28u l=1u ng=7       $ 3.5 uA
-XMPT2 fb ib_ea VIN VIN sg13_lv_pmos w=28u l=1u ng=7
+XMPT1 fa ib_ea VIN VIN sg13_lv_pmos w=16u l=1u ng=4       $ 2 uA, half the tail and 0.5 uA for the output branch
+XMPT2 fb ib_ea VIN VIN sg13_lv_pmos w=16u l=1u ng=4
 
-* pmos cascodes, 0.75 uA each
+* pmos cascodes, 0.5 uA each at zero load
 XMPC1 y vcp fa VIN sg13_lv_pmos w=16u l=1u ng=2 $ weak inversion, low gate drive
 XMPC2 vgp vcp fb VIN sg13_lv_pmos w=16u l=1u ng=2
 
@@ -62,7 +62,7 @@ XMDNX vbn enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * class-AB diodes from VIN, 1 uA
 XMNAB vbp nb VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 XMDP2 vbp vbp q2 VIN sg13_lv_pmos w=16u l=0.3u ng=4       $ second gate drop of the VIN loop
-XMDP1 q2 q2 VIN VIN sg13_lv_pmos w=4u l=0.5u              $ one finger of M7 at half its current
+XMDP1 q2 q2 VIN VIN sg13_lv_pmos w=6u l=0.5u              $ M7's length; 1.5 times a finger of M7 sets M7 at 1.5 uA with the output branch at 0.5 uA
 XMDPX vbp en VIN VIN sg13_lv_pmos w=0.5u l=0.13u
 
 * disabled outputs
