@@ -360,6 +360,207 @@ the quiescent budget is left at tt (extracted core). The Cm to vgn ratio, xcg an
 path's gain act on the inner loop at no cost in current. xcvg trades against the load step
 and xcg against the zero-load margin into 100 pF.
 
+Zero-load stability and quiescent current
+-----------------------------------------
+
+The sections above describe the design of a0bb6f8, and the composite table at the end is still
+that design's sweep. This section covers the mend that followed it: the error amplifier runs at
+3 uA of tail at zero load, a copy of MP's current raises its bias with the load, and the hot
+sink is 6 um wide. Figures are from the extracted core unless a sentence says schematic.
+
+What sets the margin at zero load
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+At zero load MP carries only the ladder's 10 uA and the standing sink, in weak inversion, so
+gmp is close to I_MP / (n * U_T). Into 100 pF the regulator is a two-stage amplifier whose
+second stage is the composite transistor. The margin follows the ratio of abs(p2,3) of eq. 4.7,
+which goes as the square root of ``gmp * A_E * gm6 / (Cp * CL)``, to the gain-bandwidth
+``beta * gm1 / (2*pi*Cm)``. Each term moves with the corner and the temperature:
+
+- gm1 follows the constant-gm bias, whose current goes as the inverse of its rppd resistor. It is
+  highest at ff (bcs rppd, and Cm is at its bcs value as well) and lowest at ss, so the
+  gain-bandwidth at zero load into 100 pF is 1.07 to 1.24 MHz at ff, 0.81 to 0.99 MHz at tt and
+  0.59 to 0.76 MHz at ss (loop bench, nominal).
+- gmp falls with temperature at a fixed current, because U_T grows, while the sink grows steeply
+  with temperature. MP's zero-load current is 9.3 to 12.3 uA when cold and 12.0 (ss), 16.8 (tt)
+  and 23.9 uA (ff) at 85 C (composite_iq, nominal, schematic).
+- A_E falls with temperature and at bcs, with Rz in rhigh (3.3 to 3.6 at ff, 85 C against 5.9 to 6.7
+  at ff, -40 C, loop bench).
+- gm6 is set by M7 through the translinear loop and the M8/M9 mirror. M6 carries 12.9 uA at
+  tt, 27 C, from 3.6 uA at ss, -40 C to 27 uA at ff, 85 C, because the bias current, and with it
+  the class-AB diodes' current, rises with temperature and at ff.
+
+Into 0 pF the load is the 25 pF under MP, the pair lies about twice as high and the margin is
+76 degrees or more at zero load at every corner and temperature. Into 100 pF the thinnest
+points were ff at -40 C before the mend (gain-bandwidth highest, sink smallest) and are ff at
+85 C after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Zero load, 100 pF, nominal
+     - Schematic, a0bb6f8
+     - Schematic, now
+     - Extracted, now
+     - Extracted, now, 0 pF
+   * - ff_1p32V_85C, -40 C, 1.08 V
+     - 50.1
+     - 58.2
+     - 55.0
+     - 79.6
+   * - ff_1p32V_85C, -40 C, 1.32 V
+     - 49.9
+     - 57.4
+     - 54.1
+     - 78.6
+   * - ff_1p32V_85C, 85 C, 1.08 V
+     - 53.5
+     - 54.0
+     - 51.1
+     - 76.8
+   * - ff_1p32V_85C, 85 C, 1.32 V
+     - 53.8
+     - 53.7
+     - 50.6
+     - 76.0
+   * - tt_1p20V_27C, -40 C, 1.08 V
+     - 54.4
+     - 64.3
+     - 61.6
+     - 84.5
+   * - tt_1p20V_27C, -40 C, 1.32 V
+     - 54.4
+     - 63.9
+     - 61.1
+     - 84.0
+   * - tt_1p20V_27C, 85 C, 1.08 V
+     - 54.3
+     - 56.3
+     - 53.8
+     - 79.1
+   * - tt_1p20V_27C, 85 C, 1.32 V
+     - 55.1
+     - 56.4
+     - 53.7
+     - 78.8
+   * - ss_1p08V_m40C, -40 C, 1.08 V
+     - 58.7
+     - 69.7
+     - 67.4
+     - 87.3
+   * - ss_1p08V_m40C, -40 C, 1.32 V
+     - 59.0
+     - 69.7
+     - 67.5
+     - 87.2
+   * - ss_1p08V_m40C, 85 C, 1.08 V
+     - 53.2
+     - 57.6
+     - 55.4
+     - 80.2
+   * - ss_1p08V_m40C, 85 C, 1.32 V
+     - 54.2
+     - 57.7
+     - 55.4
+     - 80.0
+
+The schematic columns are ``signoff sim signoff/sigma_rail.toml loop --corner CORNER --at
+temp=-40,85 --at vdd=1.08,1.32 --at iload=0 --at cload=1e-10 --schematic`` on each design, the
+extracted ones the phase_margin row's points (``signoff sim ... loop --corner CORNER``). The
+worst over mismatch is in the failure note zero-load-margin-mismatch: 49.5 degrees at ff,
+85 C, 1.32 V, lowest of 8 samples.
+
+Levers and their cost in current
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Each lever was moved alone on the schematic of the mended design, with the margin read at the
+two thin points and the quiescent current at tt from the iq bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever, from the mended design (schematic)
+     - iq at tt, uA
+     - ff, -40 C, 1.32 V, degrees
+     - ff, 85 C, 1.32 V, degrees
+     - Degrees per uA, cold / hot
+   * - as drawn
+     - 43.4
+     - 57.4
+     - 53.7
+     -
+   * - sink xms3 from 6 to 11 um
+     - 47.0
+     - 60.0
+     - 63.1
+     - +0.7 / +2.6
+   * - tail and folding sources back to 5.3 and 3.5 uA (XMDP1 at 4 um, so M7 stays)
+     - 46.5
+     - 45.8
+     - 42.9
+     - -3.7 / -3.5
+   * - M7, and with it M6 and M9, up by a third (XMDP1 from 6 to 4 um)
+     - 48.2
+     - 57.8
+     - 54.0
+     - +0.1 / +0.1
+   * - Cm from 3.75 to 4.54 pF (55 um square)
+     - 43.4
+     - 63.6
+     - 59.4
+     - no current
+
+Each row is ``signoff sim signoff/sigma_rail.toml loop --corner ff_1p32V_85C --at temp=-40,85
+--at vdd=1.32 --at iload=0 --at cload=1e-10 --schematic`` and ``signoff sim
+signoff/sigma_rail.toml iq --corner tt_1p20V_27C --schematic`` on a copy of the design with
+that one change. The sink buys margin when hot for its current, but only through its growth
+with temperature, and its current at 27 C is the price. M6 buys almost nothing at zero load
+(gm6 enters as a square root, and more of M6's current raises its gds and lowers A_E), so its
+standing current is kept for the load step, where M6 lifts the gate after a release. Cm raises
+the margin at no current, but the wake-up's slew of Cm and the supply rejection pay for it, so
+it is left at 3.75 pF while the low tail already holds 49.5 degrees over mismatch.
+
+The gain-bandwidth is the cheap lever. Lowering gm1 raises the ratio in proportion, and the
+current it costs goes down rather than up. It was not used before because the load step, the
+wake-up and the supply rejection need the gain-bandwidth at load. The load-following bias gives
+them that back: xma1 is a 0.5 by 0.13 um copy of MP (1/1000), xma2 and xma3 mirror its
+current 3:1 onto ib_ea in parallel with the bias block's 1 uA sink, so every current of the
+amplifier scales with MP's. At zero load the copy carries about 12 nA and does nothing. At tt,
+27 C, 1.2 V into 100 pF the gain-bandwidth is 0.89 MHz at zero load, 2.1 MHz at 1 mA and
+4.3 MHz at 10 mA (schematic). The 100 kHz supply rejection, taken at 10 mA, rests on the high
+end. The margin at 10 mA stays at 75 degrees or more because the pair moves up with gmp far
+faster than the gain-bandwidth.
+
+The copy sees VIN minus the gate, so in dropout, where MP is in triode and the gate moves with
+VIN, the amplifier's bias follows VIN as well. The supply rejection at 1 kHz at ss, 85 C,
+1.08 V, 10 mA fell from -58 to -46.5 dB with the 3:1 mirror and to -39.5 dB with 2:1
+(schematic, psrr bench's psrr_1k_db), which is why the mirror is 3:1 and not stronger.
+
+Quiescent current and its spread
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The quiescent current is the sum of the branches of the table below, taken from a transient
+through enable (benches/blocks/composite_iq.sp, schematic). Before the mend the spread over 20
+samples at tt (sigma 3.2 uA on the schematic) came from M6 (sigma 1.76 uA), the sink (1.42 uA)
+and the amplifier's tail and folding sources (0.45 uA for the folding sources, the tail inside
+them), each correlated with the total by 0.65 to 0.75 (failure note quiescent-current-mismatch).
+M6 follows M7 through the mirror, and M7 is set in weak inversion by the translinear loop of
+XMDP1, XMDP2, XMFP and M7, so its current is exponential in the loop's threshold mismatch. The
+M9 to M7 ratio itself runs from 6.5 to 9.3 over the samples because M8 is one device of 1 by
+0.5 um. The sink is a 0.13 um device driven from a long-channel diode, whose threshold mismatch
+it turns into current.
+
+After the mend the total at tt over the samples is 43.4 uA nominal with a sigma of 2.58 uA
+(schematic, 19 samples; sample 1's transient stopped at the enable edge in this deck, while the
+iq bench runs it). The sink fell to 2.4 uA with a sigma of 0.57 uA, and the amplifier's folding
+sources to 4.1 uA from 7.2 uA. M6 is now the one branch that carries the spread (sigma 1.84 uA, correlation 0.84),
+so the next step is to match the translinear loop and the mirror: an M8 of two fingers of M9's
+size, and XMFP, the smallest device of the loop, drawn at four times its area. On the extracted
+core the iq bench gives 43.35 uA nominal and 38.3 to 48.8 uA over 20 samples.
+
+.. include:: composite_iq_table.rst
+
+
 Regenerating the table
 ----------------------
 
@@ -370,5 +571,13 @@ two minutes on eight cores. ``python3 scripts/composite_table.py FILE...`` rebui
 table from saved runs. Each run's log must follow a line of the form
 ``run CORNER BENCH iload=I cload=C``. The script fails on a missing file, a missing figure or
 a figure line that does not parse.
+
+``python3 scripts/composite_sweep.py --iq-samples 20`` runs benches/blocks/composite_iq.sp at
+each corner at -40, 27 and 85 C and over 20 mismatch samples at tt (29 decks, about three
+minutes on three cores) and writes doc/composite_iq_table.rst, which the section on zero-load
+stability includes. ``python3 scripts/composite_table.py --iq FILE...`` rebuilds it from saved
+runs, each log under a line of the form ``iq CORNER temp=T sample=N``. It fails on a run whose
+analysis failed unless ``--allow-failed`` is given, which the sweep passes and which lists such
+runs in the table.
 
 .. include:: composite_table.rst

@@ -124,7 +124,7 @@ def iq_sweep(work, args, cell_text):
             out.write((folder / "run.log").read_text(errors="replace"))
             out.write("\n")
     table = subprocess.run([sys.executable, str(ROOT / "scripts/composite_table.py"),
-                            "--iq", "-o", args.iq_out, str(combined)])
+                            "--iq", "--allow-failed", "-o", args.iq_out, str(combined)])
     return table.returncode
 
 

@@ -373,6 +373,7 @@ def render(rows):
 # branch currents at zero load
 
 IQ_RUN = re.compile(r"^iq (\S+) temp=(\S+) sample=(\d+)\s*$")
+FAILED_RUN = re.compile(r"^(doAnalyses:|Error:|Warning: Transient op failed)")
 IQ_BRANCHES = [
     ("ladder_ua", "ladder (through MP)"),
     ("bias_ua", "bias core and cascode bias"),
@@ -395,8 +396,11 @@ IQ_BRANCHES = [
 IQ_REQUIRED = ["iq_ua", "vout_v"] + [name for name, _ in IQ_BRANCHES]
 
 
-def read_iq(paths):
-    """Returns {(corner, temp, sample): {figure: value}} from composite_iq runs."""
+def read_iq(paths, allow_failed=False):
+    """Returns {(corner, temp, sample): {figure: value}} from composite_iq runs.
+
+    A run whose log shows a failed analysis is an error, or with allow_failed is dropped and
+    listed under the key "_failed"."""
     runs = {}
     for path in paths:
         path = Path(path)
@@ -422,6 +426,8 @@ def read_iq(paths):
                 if inside == stripped.endswith("begin"):
                     raise TableError(f"{where}: '{stripped}' out of order")
                 inside = stripped.endswith("begin")
+            elif current is not None and FAILED_RUN.match(stripped):
+                current["_failed"] = stripped
             elif inside and stripped:
                 match = FIGURE.match(stripped)
                 if not match:
@@ -431,10 +437,16 @@ def read_iq(paths):
             raise TableError(f"{path}: 'composite_iq' block never ends")
     if not runs:
         raise TableError("no runs in the input")
+    failed = {key: figures for key, figures in runs.items() if "_failed" in figures}
+    for key, figures in failed.items():
+        if not allow_failed:
+            raise TableError(f"{figures['_where']}: run failed: '{figures['_failed']}'")
+        del runs[key]
     for key, figures in runs.items():
         missing = [name for name in IQ_REQUIRED if name not in figures]
         if missing:
             raise TableError(f"{figures['_where']}: run is missing figure '{missing[0]}'")
+    runs["_failed"] = sorted(failed)
     return runs
 
 
@@ -448,7 +460,8 @@ def correlation(xs, ys):
 
 def iq_statistics(runs, corner="tt_1p20V_27C", temp=27.0):
     """Per branch: nominal, mean, sigma, lowest and highest over the samples, and correlation with iq."""
-    samples = [figures for (c, t, s), figures in sorted(runs.items()) if c == corner and t == temp and s > 0]
+    samples = [figures for (c, t, s), figures in sorted(item for item in runs.items() if item[0] != "_failed")
+               if c == corner and t == temp and s > 0]
     if len(samples) < 2:
         raise TableError(f"fewer than two mismatch samples at {corner}, {temp:g} C")
     nominal = runs.get((corner, temp, 0))
@@ -473,8 +486,10 @@ def render_iq(runs):
         "mean over 15 to 20 us after enable. Currents in uA.",
         "",
     ]
-    corners = sorted({c for c, _, _ in runs})
-    temps = sorted({t for _, t, _ in runs})
+    failed = runs.get("_failed", [])
+    keys = [key for key in runs if key != "_failed"]
+    corners = sorted({c for c, _, _ in keys})
+    temps = sorted({t for _, t, _ in keys})
     rows = []
     for corner in corners:
         row = [corner]
@@ -487,6 +502,9 @@ def render_iq(runs):
     stats, count = iq_statistics(runs)
     out += ["", f"**Branches at tt_1p20V_27C over {count} mismatch samples.** corr is the correlation of the "
             "branch with the total over the samples.", ""]
+    if failed:
+        out += [f"Failed and left out: " + ", ".join(f"{c} at {t:g} C, sample {s}" for c, t, s in failed)
+                + " (the transient stopped; see the run's log).", ""]
     out.append(rst_table(
         ["branch", "nominal", "mean", "sigma", "lowest", "highest", "corr"],
         [[s["label"], fmt(s["nominal"]), fmt(s["mean"]), fmt(s["sigma"]), fmt(s["min"]), fmt(s["max"]),
@@ -501,10 +519,12 @@ def main(argv=None):
     parser.add_argument("-o", "--output", help="table file (standard output if left out)")
     parser.add_argument("--beta", type=float, default=BETA)
     parser.add_argument("--iq", action="store_true", help="inputs are composite_iq runs, each under an 'iq' line")
+    parser.add_argument("--allow-failed", action="store_true",
+                        help="with --iq, leave out runs whose analysis failed and list them in the table")
     args = parser.parse_args(argv)
     try:
         if args.iq:
-            text = render_iq(read_iq(args.inputs))
+            text = render_iq(read_iq(args.inputs, args.allow_failed))
         else:
             rows = build(read_runs(args.inputs), args.beta)
             text = render(rows)

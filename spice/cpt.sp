@@ -20,17 +20,17 @@ xm9 gate n8 VSS VSS sg13_lv_nmos w=5u l=0.5u ng=5              ; 1:5, 10 uA stan
 xcgp vgp vgn cap_cmim w=25u l=25u                               ; 0.94 pF
 
 * standing sink on VOUT that grows with temperature
-* The short-channel copy of a long-channel diode carries a few uA at 27 C and about
-* five times that at 85 C, where MP's gm at zero load is lowest, so the output pole
-* stays above the crossover at zero load into 100 pF.
+* The short-channel copy of a long-channel diode carries about 2.4 uA at 27 C and several
+* times that at 85 C, where MP's gm at zero load is lowest, so the output pair stays above
+* the crossover at zero load into 100 pF.
 xms1 ns ib_cpt VIN VIN sg13_lv_pmos w=1u l=2u ng=1             ; 1 uA copy of the bias
 xms2 ns ns VSS VSS sg13_lv_nmos w=1u l=2u ng=1                 ; long L, low threshold
-xms3 VOUT ns VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1            ; about 1.9 uA at tt 27 C; the low zero-load gain-bandwidth leaves it only the hot margin
+xms3 VOUT ns VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1            ; about 2.4 uA at tt 27 C; the low zero-load gain-bandwidth leaves it only the hot margin
 
 * compensation
 xcvg vgn VSS cap_cmim w=38u l=38u                              ; 2.17 pF, holds vgn's share of a VOUT swing through Cm near 0.6, which with xcg ends the inner loop's limit cycle
 xcg VOUT gate cap_cmim w=10u l=10u                             ; 0.15 pF local feedback around MP: damps the inner loop at 1 mA and 0 pF, so xcvg can be smaller and the load step faster
-xcm VOUT vgn cap_cmim w=50u l=50u                              ; 3.75 pF Miller, GBW 2 to 3 MHz with gm1 of 65 to 77 uS
+xcm VOUT vgn cap_cmim w=50u l=50u                              ; 3.75 pF Miller: GBW 0.6 to 1.3 MHz at zero load, 2 to 8 MHz at 10 mA, where the amplifier's bias has grown
 
 * load-following amplifier bias
 * A small copy of MP's current adds to the error amplifier's reference sink, so the tail and

@@ -1,0 +1,58 @@
+Quiescent current over mismatch at the typical corner
+=====================================================
+
+On the design of a0bb6f8 the iq bench gave 49.64 uA at tt_1p20V_27C on the nominal sample and
+43.1 to 55.7 uA over 20 mismatch samples (sigma 3.41 uA, extracted core,
+``signoff sim signoff/sigma_rail.toml iq --corner tt_1p20V_27C --samples 20``), so a third of
+the parts would miss the specification's 50 uA.
+
+The branch currents of the same 20 samples (the transient of benches/blocks/composite_iq.sp,
+schematic, same seeds) put the spread in three places:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch (a0bb6f8, schematic, tt, 20 samples)
+     - Mean, uA
+     - Sigma, uA
+     - Correlation with the total
+   * - M6 (its share of M9 and the Rz current)
+     - 11.6
+     - 1.76
+     - 0.71
+   * - standing sink xms3 with its 1 uA reference
+     - 7.5
+     - 1.42
+     - 0.75
+   * - error amplifier tail and folding sources
+     - 12.5
+     - 0.85
+     - 0.70
+   * - everything else (ladder, bias, references, class-AB diodes, Ib1, M7)
+     - 17.5
+     - 0.6
+     - 0.5 to 0.8
+
+M6 follows M7 through the M8/M9 mirror, and M7 is set by the translinear loop XMDP1, XMDP2,
+XMFP, M7 in weak inversion, so a few mV of threshold mismatch around the loop move M6 by 15 %.
+The M9 to M7 ratio itself ran from 6.5 to 9.3 over the samples because M8 is a single 1 by
+0.5 um device. The sink copies a long-channel diode onto a 0.13 um device, whose threshold
+mismatch is large, and its current is exponential in it. The tail and folding currents carry
+the bias mismatch.
+
+Mend
+----
+
+The zero-load margin was bought by the sink and by a large amplifier current, and neither is
+needed at zero load once the gain-bandwidth there is low (zero-load-margin-mismatch). The mend
+takes the tail from 5.3 to 3 uA and each folding source from 3.5 to 2 uA, the sink from 11 to
+6 um, and widens XMDP1 from 4 to 6 um so that M7 stays near 1.5 uA with the smaller output
+branch. A copy of MP's current (xma1 to xma3) adds to the amplifier's reference at load.
+
+On the extracted core the iq bench then gives 43.35 uA on the nominal sample and 38.3 to
+48.8 uA over the 20 samples (sigma 2.87 uA, the command above). The schematic gives 43.2 uA
+and 38.3 to 46.2 uA (sigma 2.43 uA).
+
+A slip met on the way: with only XMPT1 narrowed, the two folding sources differed by 1 uA and
+the iq bench settled at 0.867 V with the amplifier's input 22 mV apart, which the loop bench's
+operating point did not show. The folding sources are changed together.

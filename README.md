@@ -10,9 +10,11 @@ The loop is a folded-cascode error amplifier driving a push-pull composite power
 Section 4.3). The composite stage keeps the amplifier's high-impedance node apart from the
 large gate of the pass device, so a Miller capacitor of 3.75 pF compensates the loop from zero
 load to 10 mA. A 2.17 pF capacitor from the amplifier's output to ground and 0.15 pF from VOUT
-to the pass gate keep the stage's inner loop through the Miller capacitor off its limit cycle,
-and a small standing sink on VOUT that grows with temperature holds the zero-load margin when
-hot (doc/failures, doc/composite_analysis.rst).
+to the pass gate keep the stage's inner loop through the Miller capacitor off its limit cycle.
+The error amplifier runs at a low tail current at zero load, where a low gain-bandwidth holds
+the margin, and a small copy of the pass device's current raises its bias with the load. A
+small standing sink on VOUT that grows with temperature adds to the zero-load margin when hot
+(doc/failures, doc/composite_analysis.rst).
 
 ```
    VREF ──(10 kOhm bench source)──┐ INN
@@ -30,7 +32,7 @@ hot (doc/failures, doc/composite_analysis.rst).
 |---|---|---|
 | bias | spice/bias.sp | constant-gm reference with rppd, start-up that turns itself off, power-down |
 | ea | spice/ea.sp | folded-cascode error amplifier, NMOS input pair, translinear class-AB output control |
-| cpt | spice/cpt.sp | push-pull composite power transistor, Miller capacitor, hot standing sink; leaf pass: pass device and 25 pF on VOUT |
+| cpt | spice/cpt.sp | push-pull composite power transistor, Miller capacitor, hot standing sink, load-following amplifier bias; leaf pass: pass device and 25 pF on VOUT |
 | core | spice/core.sp | ea and cpt together, the cell to be drawn |
 | ladder | spice/ladder.sp | 90 kOhm rppd string, 32 transmission-gate taps, foot switch, feed-forward capacitor |
 | enable | spice/enable.sp | Schmitt-trigger input buffer for EN |
@@ -80,10 +82,31 @@ taps swapped (trim_monotonic), one trim unit drawn twice as long (model_curve), 
 comparing four bits of the code (logic_bench), and one unit of the input pair drawn with its gate on
 the other input in the core's layout (LVS, in signoff/core.toml).
 
-Still open in the design: the load step with no load capacitor at 85 C (the rows above), and
-the load kick at zero load into 100 pF with slow devices and fast passives at 1.08 V and
--40 C, 0.247 on the extracted core against 0.23 (doc/crossings.rst). The 3.3 V variant is not
-started. All of these stand in signoff/pending.
+### Margin over mismatch and quiescent current
+
+The figures of the table above predate the load-following amplifier bias. On this design, with
+the core extracted and the other blocks as schematics (``signoff sim`` of each bench and corner,
+outside CI):
+
+| Figure | Limit | Value | Run |
+| --- | --- | --- | --- |
+| phase margin at zero load into 100 pF, lowest of 8 samples | 45 deg | 49.5 deg (ff, 85 C, 1.32 V); 54.1 deg nominal at ff, -40 C, 1.32 V, which was 46.3 | loop, each corner, -40 and 85 C, 1.08 and 1.32 V, 8 samples |
+| phase margin, every load and capacitor | 45 deg | 50.6 deg (ff, 85 C, 1.32 V, zero load, 100 pF) | loop, each corner |
+| quiescent current at tt, 20 samples | 50 uA | 43.4 uA nominal, 38.3 to 48.8 uA | iq, tt, 20 samples |
+| quiescent current, nominal, -40 / 27 / 85 C | | ss 22.4 / 30.0 / 39.5, tt 32.3 / 43.4 / 57.2, ff 47.1 / 62.0 / 81.0 uA | iq, each corner |
+| load step into 100 pF, worst over -40 to 85 C | 150 mV | 144.0 / 106.5 mV (ss, 85 C, 1.08 V), which were 136.7 / 143.4 mV | load_step, each corner |
+| load step into 0 pF at 85 C | 150 mV | 171.5 mV under, missed, pending (ss, 1.08 V); 120.5 mV over, met | load_step, each corner |
+| kick ring at zero load | 0.23 | 0.158 (ff, 100 pF); 0.132 at tt, which was 0.189 | kick, each corner, zero load |
+| wake-up / start-up | 3 us | 1.73 / 1.93 us (ss, 1.08 V), which were 2.43 / 2.59 us | wake and startup, each corner |
+| supply rejection at 100 kHz, 10 mA | -25 dB | -32.0 dB (ss, 85 C, 1.08 V), which was -36.0 dB | psrr, ss |
+
+The load kick at zero load into 100 pF with slow devices and fast passives at 1.08 V and
+-40 C, 0.247 against 0.23 before, rings at 0.118 on this design (extracted core, the sign-off
+kick deck of the ss corner with the passive libraries switched, run once outside CI).
+
+Still open in the design: the undershoot of the load step with no load capacitor at 85 C (the
+rows above, doc/failures/load-step-0pf.rst). The 3.3 V variant is not started. Both stand in
+signoff/pending.
 
 ## Use
 
