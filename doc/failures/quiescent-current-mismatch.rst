@@ -6,8 +6,9 @@ On the design of a0bb6f8 the iq bench gave 49.64 uA at tt_1p20V_27C on the nomin
 ``signoff sim signoff/sigma_rail.toml iq --corner tt_1p20V_27C --samples 20``), so a third of
 the parts would miss the specification's 50 uA.
 
-The branch currents of the same 20 samples (the transient of benches/blocks/composite_iq.sp,
-schematic, same seeds) put the spread in three places:
+The branch currents of the same 20 samples, read on the schematic of a0bb6f8 by a transient
+readout of the same device currents as benches/blocks/composite_iq.sp with the same seeds
+(49.05 uA mean, sigma 3.16 uA), put the spread in three places:
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +17,7 @@ schematic, same seeds) put the spread in three places:
      - Mean, uA
      - Sigma, uA
      - Correlation with the total
-   * - M6 (its share of M9 and the Rz current)
+   * - M6 (M9 and the Rz current)
      - 11.6
      - 1.76
      - 0.71
@@ -24,14 +25,14 @@ schematic, same seeds) put the spread in three places:
      - 7.5
      - 1.42
      - 0.75
-   * - error amplifier tail and folding sources
-     - 12.5
-     - 0.85
-     - 0.70
-   * - everything else (ladder, bias, references, class-AB diodes, Ib1, M7)
-     - 17.5
-     - 0.6
-     - 0.5 to 0.8
+   * - error amplifier folding sources (the 5.3 uA tail inside them)
+     - 7.2
+     - 0.45
+     - 0.65
+   * - ladder, bias, references, class-AB diodes, Ib1, M7
+     - 22.8
+     - 0.03 to 0.23 each
+     - -0.14 to 0.79
 
 M6 follows M7 through the M8/M9 mirror, and M7 is set by the translinear loop XMDP1, XMDP2,
 XMFP, M7 in weak inversion, so a few mV of threshold mismatch around the loop move M6 by 15 %.

@@ -81,3 +81,7 @@ quiescent current at the typical corner is 47.1 uA of the 50 uA limit (iq bench)
 The width went from 8 to 10 um when the vgn capacitor grew to 3.75 pF for the extracted core
 (cpt-limit-cycle). The quiescent current at the typical corner is then 48.6 uA (iq bench),
 and the kick row on the extracted core reads 0.21 at worst at tt (zero load, 100 pF).
+
+Later the error amplifier's tail came down to 3 uA at zero load, with a copy of MP's current
+raising it at load, which holds most of the zero-load margin without standing current, and the
+sink went from 11 to 6 um (zero-load-margin-mismatch). It draws about 2.4 uA at tt, 27 C.
