@@ -529,7 +529,10 @@ amplifier scales with MP's. At zero load the copy carries about 12 nA and does n
 27 C, 1.2 V into 100 pF the gain-bandwidth is 0.89 MHz at zero load, 2.1 MHz at 1 mA and
 4.3 MHz at 10 mA (schematic). The 100 kHz supply rejection, taken at 10 mA, rests on the high
 end. The margin at 10 mA stays at 75 degrees or more because the pair moves up with gmp far
-faster than the gain-bandwidth.
+faster than the gain-bandwidth. The copy scales the class-AB diodes' current too, though, and
+with it M6, M7 and M9 at load, which raises the inner loop's gain: the load kick rings at 0.438
+at ff, 10 mA, 100 pF against the bound of 0.23 (failure note kick-load-following). The copy
+must move to the tail and the folding sources alone.
 
 The copy sees VIN minus the gate, so in dropout, where MP is in triode and the gate moves with
 VIN, the amplifier's bias follows VIN as well. The supply rejection at 1 kHz at ss, 85 C,

@@ -97,6 +97,7 @@ outside CI):
 | load step into 100 pF, worst over -40 to 85 C | 150 mV | 144.0 / 106.5 mV (ss, 85 C, 1.08 V), which were 136.7 / 143.4 mV | load_step, each corner |
 | load step into 0 pF at 85 C | 150 mV | 171.5 mV under, missed, pending (ss, 1.08 V); 120.5 mV over, met | load_step, each corner |
 | kick ring at zero load | 0.23 | 0.158 (ff, 100 pF); 0.132 at tt, which was 0.189 | kick, each corner, zero load |
+| kick ring at 0.1, 1 and 10 mA | 0.23 | 0.438, missed, pending (ff, 10 mA, 100 pF); 0.240 at ss, 1 mA, 0 pF | kick, each corner |
 | wake-up / start-up | 3 us | 1.73 / 1.93 us (ss, 1.08 V), which were 2.43 / 2.59 us | wake and startup, each corner |
 | supply rejection at 100 kHz, 10 mA | -25 dB | -32.0 dB (ss, 85 C, 1.08 V), which was -36.0 dB | psrr, ss |
 
@@ -104,8 +105,10 @@ The load kick at zero load into 100 pF with slow devices and fast passives at 1.
 -40 C, 0.247 against 0.23 before, rings at 0.118 on this design (extracted core, the sign-off
 kick deck of the ss corner with the passive libraries switched, run once outside CI).
 
-Still open in the design: the undershoot of the load step with no load capacitor at 85 C (the
-rows above, doc/failures/load-step-0pf.rst). The 3.3 V variant is not started. Both stand in
+Still open in the design: the kick ring at 1 and 10 mA, which the load-following bias raised
+by scaling the class-AB currents with the load (doc/failures/kick-load-following.rst), and the
+undershoot of the load step with no load capacitor at 85 C (the rows above,
+doc/failures/load-step-0pf.rst). The 3.3 V variant is not started. All of these stand in
 signoff/pending.
 
 ## Use
