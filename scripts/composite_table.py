@@ -370,15 +370,164 @@ def render(rows):
     return "\n".join(out)
 
 
+# branch currents at zero load
+
+IQ_RUN = re.compile(r"^iq (\S+) temp=(\S+) sample=(\d+)\s*$")
+FAILED_RUN = re.compile(r"^(doAnalyses:|Error:|Warning: Transient op failed)")
+IQ_BRANCHES = [
+    ("ladder_ua", "ladder (through MP)"),
+    ("bias_ua", "bias core and cascode bias"),
+    ("ea_ref_ua", "ea references and cascode biases"),
+    ("ea_tail_ua", "ea tail (inside the folding current)"),
+    ("ea_fold_ua", "ea folding sources"),
+    ("ea_branch_ua", "ea output branch (inside the folding current)"),
+    ("classab_ua", "class-AB diodes"),
+    ("cpt_ref_ua", "cpt reference diode"),
+    ("ib1_ua", "Ib1, M5 branch"),
+    ("m5_ua", "M5 (Ib1 and Rz)"),
+    ("m6_ua", "M6"),
+    ("m9_ua", "M9 (inside M6)"),
+    ("m7_ua", "M7, M8"),
+    ("sink_ref_ua", "standing sink reference"),
+    ("sink_ua", "standing sink xms3 (through MP)"),
+    ("follow_ua", "load-following sense xma1"),
+    ("mp_ua", "MP"),
+]
+IQ_REQUIRED = ["iq_ua", "vout_v"] + [name for name, _ in IQ_BRANCHES]
+
+
+def read_iq(paths, allow_failed=False):
+    """Returns {(corner, temp, sample): {figure: value}} from composite_iq runs.
+
+    A run whose log shows a failed analysis is an error, or with allow_failed is dropped and
+    listed under the key "_failed"."""
+    runs = {}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(f"{path}: no such file")
+        current, inside = None, False
+        for number_, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+            where = f"{path}:{number_}"
+            stripped = line.strip()
+            if stripped.startswith("iq "):
+                if inside:
+                    raise TableError(f"{where}: run line inside the composite_iq block")
+                match = IQ_RUN.match(stripped)
+                if not match:
+                    raise TableError(f"{where}: run line does not parse: '{stripped}'")
+                key = (match.group(1), number(match.group(2), where), int(match.group(3)))
+                if key in runs:
+                    raise TableError(f"{where}: second run at {key}")
+                current = runs[key] = {"_where": where}
+            elif stripped in ("composite_iq begin", "composite_iq end"):
+                if current is None:
+                    raise TableError(f"{where}: figures before any run line")
+                if inside == stripped.endswith("begin"):
+                    raise TableError(f"{where}: '{stripped}' out of order")
+                inside = stripped.endswith("begin")
+            elif current is not None and FAILED_RUN.match(stripped):
+                current["_failed"] = stripped
+            elif inside and stripped:
+                match = FIGURE.match(stripped)
+                if not match:
+                    raise TableError(f"{where}: line does not parse: '{stripped}'")
+                current[match.group(1)] = number(match.group(2), where)
+        if inside:
+            raise TableError(f"{path}: 'composite_iq' block never ends")
+    if not runs:
+        raise TableError("no runs in the input")
+    failed = {key: figures for key, figures in runs.items() if "_failed" in figures}
+    for key, figures in failed.items():
+        if not allow_failed:
+            raise TableError(f"{figures['_where']}: run failed: '{figures['_failed']}'")
+        del runs[key]
+    for key, figures in runs.items():
+        missing = [name for name in IQ_REQUIRED if name not in figures]
+        if missing:
+            raise TableError(f"{figures['_where']}: run is missing figure '{missing[0]}'")
+    runs["_failed"] = sorted(failed)
+    return runs
+
+
+def correlation(xs, ys):
+    mx, my = sum(xs) / len(xs), sum(ys) / len(ys)
+    sxy = sum((x - mx) * (y - my) for x, y in zip(xs, ys))
+    sxx = sum((x - mx) ** 2 for x in xs)
+    syy = sum((y - my) ** 2 for y in ys)
+    return sxy / math.sqrt(sxx * syy) if sxx > 0 and syy > 0 else 0.0
+
+
+def iq_statistics(runs, corner="tt_1p20V_27C", temp=27.0):
+    """Per branch: nominal, mean, sigma, lowest and highest over the samples, and correlation with iq."""
+    samples = [figures for (c, t, s), figures in sorted(item for item in runs.items() if item[0] != "_failed")
+               if c == corner and t == temp and s > 0]
+    if len(samples) < 2:
+        raise TableError(f"fewer than two mismatch samples at {corner}, {temp:g} C")
+    nominal = runs.get((corner, temp, 0))
+    totals = [figures["iq_ua"] for figures in samples]
+    stats = []
+    for name, label in [("iq_ua", "total from VIN")] + IQ_BRANCHES:
+        values = [figures[name] for figures in samples]
+        mean = sum(values) / len(values)
+        sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+        stats.append({"name": name, "label": label, "nominal": nominal[name] if nominal else None,
+                      "mean": mean, "sigma": sigma, "min": min(values), "max": max(values),
+                      "corr": correlation(values, totals)})
+    return stats, len(samples)
+
+
+def render_iq(runs):
+    out = [
+        ".. Generated by scripts/composite_table.py --iq from the runs of scripts/composite_sweep.py "
+        "--iq-samples; rerun the sweep, do not edit.",
+        "",
+        "Schematic, ``spice/*.sp`` as simulated by benches/blocks/composite_iq.sp at zero load, code 16, "
+        "mean over 15 to 20 us after enable. Currents in uA.",
+        "",
+    ]
+    failed = runs.get("_failed", [])
+    keys = [key for key in runs if key != "_failed"]
+    corners = sorted({c for c, _, _ in keys})
+    temps = sorted({t for _, t, _ in keys})
+    rows = []
+    for corner in corners:
+        row = [corner]
+        for temp in temps:
+            figures = runs.get((corner, temp, 0))
+            row.append(fmt(figures["iq_ua"]) if figures else "")
+        rows.append(row)
+    out += ["**Quiescent current, nominal sample.**", ""]
+    out.append(rst_table(["corner"] + [f"{t:g} C" for t in temps], rows))
+    stats, count = iq_statistics(runs)
+    out += ["", f"**Branches at tt_1p20V_27C over {count} mismatch samples.** corr is the correlation of the "
+            "branch with the total over the samples.", ""]
+    if failed:
+        out += [f"Failed and left out: " + ", ".join(f"{c} at {t:g} C, sample {s}" for c, t, s in failed)
+                + " (the transient stopped; see the run's log).", ""]
+    out.append(rst_table(
+        ["branch", "nominal", "mean", "sigma", "lowest", "highest", "corr"],
+        [[s["label"], fmt(s["nominal"]), fmt(s["mean"]), fmt(s["sigma"]), fmt(s["min"]), fmt(s["max"]),
+          f"{s['corr']:.2f}"] for s in stats]))
+    out.append("")
+    return "\n".join(out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("inputs", nargs="+", help="run logs or combined files, each run under a 'run' line")
     parser.add_argument("-o", "--output", help="table file (standard output if left out)")
     parser.add_argument("--beta", type=float, default=BETA)
+    parser.add_argument("--iq", action="store_true", help="inputs are composite_iq runs, each under an 'iq' line")
+    parser.add_argument("--allow-failed", action="store_true",
+                        help="with --iq, leave out runs whose analysis failed and list them in the table")
     args = parser.parse_args(argv)
     try:
-        rows = build(read_runs(args.inputs), args.beta)
-        text = render(rows)
+        if args.iq:
+            text = render_iq(read_iq(args.inputs, args.allow_failed))
+        else:
+            rows = build(read_runs(args.inputs), args.beta)
+            text = render(rows)
     except TableError as error:
         print(f"composite_table: {error}", file=sys.stderr)
         return 1
