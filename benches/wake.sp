@@ -30,7 +30,26 @@ end
 let ivin = -i(vin)
 meas tran inrush_a max ivin from=1u to=10u
 let inrush_ma = inrush_a * 1000
-print vfinal wake_us inrush_ma
+
+* dip: largest fall of VOUT below its running peak after EN
+let vout = v(vout)
+let points = length(time)
+let index = 0
+let peak = -1
+let dip = 0
+while index < points
+  if time[index] ge 1u
+    if vout[index] gt peak
+      let peak = vout[index]
+    end
+    if peak - vout[index] gt dip
+      let dip = peak - vout[index]
+    end
+  end
+  let index = index + 1
+end
+let wake_dip_mv = dip * 1000
+print vfinal wake_us inrush_ma wake_dip_mv
 * the waveform for the datasheet, in this run's folder
 wrdata wake_vout.txt v(vout)
 .endc

@@ -4,7 +4,7 @@ Core layout
 The core (error amplifier, composite power transistor and pass device) is drawn by one
 KLayout script from the kit's PCells. Every device size sits in one table at the top of the
 script, copied from the schematic, so a resized device is a one-line edit and the rows and
-routing follow. The cell measures 133.2 um x 191.8 um (25,548 um2), of which 21,569 um2 is
+routing follow. The cell measures 134.6 um x 224.6 um (30,231 um2), of which 22,194 um2 is
 MIM capacitance.
 
 .. image:: core_layout.png
@@ -29,12 +29,15 @@ bottom up:
    * - 2, NMOS
      - Cascode bias stack XMNB1 to XMNB6 and XMNBX, XMNAB, the class-AB diodes XMDN2 and
        XMDN1 with XMDN1 next to its partner M5, XMFN, the shutdown switches, M8 next to M9, the
-       standing sink on VOUT (xms2, xsd5, xms3), and Rz (rhigh, w = 0.5 um, l = 28 um)
-       lying along the row.
+       standing sink on VOUT (xms2, xsd5, xms3), Rz (rhigh, w = 0.5 um, l = 28 um)
+       lying along the row, and the NMOS devices of the slew boost and the dropout
+       recovery (XMSB2, XMSB3, XMSA2).
    * - 3, PMOS
      - XMPR next to the folding sources XMPT1 and XMPT2, XMPN, the cascodes XMPC1 and XMPC2,
        the bias devices, XMDP2, XMFP, the switches, XMDP1 next to its partner M7, xms1,
-       the Ib1 mirror (xmib, xmb1), M6 and the cpt shutdown switches.
+       the Ib1 mirror (xmib, xmb1), M6, the cpt shutdown switches, and the folding-node
+       resets, detectors and bias copy of the slew boost and the dropout recovery (XMFAX,
+       XMFBX, XMSB0, XMSB1, XMSK1, XMSA1, XMGA).
    * - 4, PMOS
      - The pass device MP as one PCell of 100 fingers of 5 um (51.3 um wide).
 
@@ -62,8 +65,9 @@ undershoot at the slow corner and 1.08 V.
 MIM.g allows at most 5625 um2 in one MIM device, so the 25 pF xcout is four units of
 65 um x 65 um in parallel (the same total area, which LVS compares). Their bottom plates are
 one Metal5 sheet on VSS that covers all the transistors, and TopMetal1 straps join the top
-plates. xcg, xcgp, xcvg and xcm sit in a row above, smallest first, each plate reaching its
-net's spine through a Via4 and Via3 stack and a Metal3 run.
+plates. xcg, xcgp and xcw sit in a row above, smallest first, and xcvg and xcm, which
+would reach the spines there, form a second row above them. Each plate reaches its net's spine
+through a Via4 and Via3 stack and a Metal3 run.
 
 The ports (VIN, VSS, inp, inn, VOUT, ib_ea, ib_cpt, en, enb) and the probed nets vgn, vgp
 and gate are labelled on their Metal4 spines in the top cell.

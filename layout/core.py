@@ -52,6 +52,17 @@ DEVICES = {
     "XMDPX": ("pmos", 0.5, 0.13, 1, "vbp", "en", "VIN"),
     "XMGN": ("nmos", 1, 0.13, 1, "vgn", "enb", "VSS"),
     "XMGP": ("pmos", 1, 0.13, 1, "vgp", "en", "VIN"),
+    # slew boost and dropout recovery
+    "XMFAX": ("pmos", 0.5, 0.13, 1, "fa", "en", "VIN"),
+    "XMFBX": ("pmos", 0.5, 0.13, 1, "fb", "en", "VIN"),
+    "XMSB0": ("pmos", 16, 1, 4, "pb", "ib_ea", "VIN"),
+    "XMSB1": ("pmos", 0.5, 0.5, 1, "sb", "fb", "pb"),
+    "XMSB2": ("nmos", 1, 1, 1, "sb", "sb", "VSS"),
+    "XMSB3": ("nmos", 3, 1, 3, "vgn", "sb", "VSS"),
+    "XMSK1": ("pmos", 0.5, 0.5, 1, "vgp", "fb", "pb"),
+    "XMSA1": ("pmos", 2, 0.3, 1, "pa", "fa", "VIN"),
+    "XMSA2": ("nmos", 2, 0.3, 1, "pa", "en", "vgp"),
+    "XMGA": ("pmos", 1, 0.13, 1, "gate", "fa", "VIN"),
     "xmib": ("pmos", 1, 2, 1, "ib_cpt", "ib_cpt", "VIN"),
     "xmb1": ("pmos", 3, 2, 3, "n2", "ib_cpt", "VIN"),
     "xm5": ("nmos", 1.5, 2, 2, "n2", "vgn", "VSS"),
@@ -74,9 +85,11 @@ DEVICES = {
 CAPS = {
     "xcout": (130, 130, "VOUT", "VSS", 4),
     "xcm": (50, 50, "VOUT", "vgn", 1),
-    "xcvg": (38, 38, "vgn", "VSS", 1),
+    "xcvg": (38, 38, "vgn", "en", 1),
     "xcg": (10, 10, "VOUT", "gate", 1),
     "xcgp": (25, 25, "vgp", "vgn", 1),
+    # wake kick
+    "xcw": (25, 25, "VOUT", "enb", 1),
 }
 
 LABELS = ["VIN", "VSS", "inp", "inn", "VOUT", "ib_ea", "ib_cpt", "en", "enb", "vgn", "vgp", "gate"]
@@ -88,9 +101,11 @@ UNIT = {"A": "XM1/4", "B": "XM2/4"}
 ROWS = [
     ("nmos", ["dummy", *(UNIT[unit] for unit in PAIR), "dummy", "XMT", "XMNM1", "XMNM2", "XMNC2", "XMNR", "XMNP"]),
     ("nmos", ["XMNB1", "XMNB2", "XMNB3", "XMNB4", "XMNB5", "XMNB6", "XMNBX", "XMNAB", "XMDN2", "XMDNX", "XMDN1", "xm5",
-              "XMFN", "XMGN", "XMNRX", "xm8", "xm9", "xsd4", "xms2", "xsd5", "xms3", "xrz"]),
+              "XMFN", "XMGN", "XMNRX", "xm8", "xm9", "xsd4", "xms2", "xsd5", "xms3", "xrz",
+              "XMSB2", "XMSB3", "XMSA2"]),
     ("pmos", ["XMPR", "XMPT1", "XMPT2", "XMPN", "XMPC1", "XMPC2", "XMPB", "XMPAB", "XMPP1", "XMPP2",
-              "XMDP2", "XMFP", "XMGP", "XMPRX", "XMPPX", "XMDPX", "XMDP1", "xm7", "xms1", "xmib", "xmb1", "xm6", "xsd1", "xsd2", "xsd3"]),
+              "XMDP2", "XMFP", "XMGP", "XMPRX", "XMPPX", "XMDPX", "XMDP1", "xm7", "xms1", "xmib", "xmb1", "xm6", "xsd1", "xsd2", "xsd3",
+              "XMFAX", "XMFBX", "XMSB0", "XMSB1", "XMSK1", "XMSA1", "XMGA"]),
     ("pmos", ["xmp"]),
 ]
 
@@ -347,9 +362,12 @@ box("TopVia1", xv - 0.21, array_top + 1.59, xv + 0.21, array_top + 2.01)
 via("Metal4", "Metal5", xv, array_top + 1.8)
 spine_span[top_net].append(array_top + 1.8)
 
-x, ycap = x0, array_top + 4.0
+# a cap that would reach the spines starts a new row
+x, ycap, row_top = x0, array_top + 4.0, array_top + 4.0
 for index, name in enumerate(sorted((name for name in CAPS if name != "xcout"), key=lambda name: CAPS[name][1])):
     w, l, top_net, bottom_net, _ = CAPS[name]
+    if x + w + 1.0 > min(spine_x.values()) - 1.0:
+        x, ycap = x0, row_top + 3.0
     mim(x, ycap, w, l)
     to_spine(bottom_net, x + 1.5, ycap + 1.0 + 0.8 * index)
     yv = ycap + l + 1.8 + 0.8 * index
@@ -357,6 +375,7 @@ for index, name in enumerate(sorted((name for name in CAPS if name != "xcout"), 
     box("Metal5", x + 2.5, yv - 0.5, x + 3.5, yv + 0.5)
     box("TopVia1", x + 2.79, yv - 0.21, x + 3.21, yv + 0.21)
     to_spine(top_net, x + 3.0, yv)
+    row_top = max(row_top, yv + 0.63)
     x += w + 3.0
 
 # Spines, with the labels of ports and probed nets

@@ -1,5 +1,5 @@
 * ea: folded-cascode error amplifier with class-AB output control
-.subckt ea VIN VSS inp inn vgn vgp ib_ea en enb
+.subckt ea VIN VSS inp inn vgn vgp ib_ea en enb gate
 
 * pmos reference, 1 uA from the bias block
 XMPR  ib_ea ib_ea VIN VIN sg13_lv_pmos w=8u l=1u ng=2     $ two 0.5 uA units, wide for low saturation voltages
@@ -64,6 +64,27 @@ XMNAB vbp nb VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 XMDP2 vbp vbp q2 VIN sg13_lv_pmos w=16u l=0.3u ng=4       $ second gate drop of the VIN loop
 XMDP1 q2 q2 VIN VIN sg13_lv_pmos w=4u l=0.5u              $ one finger of M7 at half its current
 XMDPX vbp en VIN VIN sg13_lv_pmos w=0.5u l=0.13u
+
+* slew boost, off in regulation
+* A folding node falls only when the input pair is overdriven: fb when VOUT is far low
+* (wake, load step up, dropout), fa when it is far high (return from dropout, load
+* release). Its detector then acts in the direction of the overdrive. In regulation both
+* folding nodes sit about 0.1 V below VIN, so the detectors draw nothing.
+XMFAX fa en VIN VIN sg13_lv_pmos w=0.5u l=0.13u           $ both folding nodes at VIN while disabled, so that
+XMFBX fb en VIN VIN sg13_lv_pmos w=0.5u l=0.13u           $ no detector fires while the bias comes up
+XMSB0 pb ib_ea VIN VIN sg13_lv_pmos w=16u l=1u ng=4       $ 2 uA copy of the bias, split between the two fb switches
+XMSB1 sb fb pb VIN sg13_lv_pmos w=0.5u l=0.5u             $ fb detector
+XMSB2 sb sb VSS VSS sg13_lv_nmos w=1u l=1u
+XMSB3 vgn sb VSS VSS sg13_lv_nmos w=3u l=1u ng=3          $ 3 uA more sink on vgn
+XMSK1 vgp fb pb VIN sg13_lv_pmos w=0.5u l=0.5u            $ 1 uA back into vgp, so the class-AB pair stays apart while fb is down
+
+* After dropout vgn and vgp sit at VSS and VOUT follows VIN. The fa detector lifts vgp
+* through a follower from en, which lets go about a threshold below VIN, near vgp's level
+* in regulation, so a load release leaves no charge behind on vgp; XMGA pulls the pass
+* gate up directly while fa is down.
+XMSA1 pa fa VIN VIN sg13_lv_pmos w=2u l=0.3u              $ fa detector
+XMSA2 pa en vgp VSS sg13_lv_nmos w=2u l=0.3u              $ follower, stops near VIN - 0.6 V
+XMGA  gate fa VIN VIN sg13_lv_pmos w=1u l=0.13u           $ 1 um: wider lets VOUT rise higher after dropout (2 and 4 um tried)
 
 * disabled outputs
 XMGN  vgn enb VSS VSS sg13_lv_nmos w=1u l=0.13u           $ vgn to VSS
