@@ -4,7 +4,7 @@ Core layout
 The core (error amplifier, composite power transistor and pass device) is drawn by one
 KLayout script from the kit's PCells. Every device size sits in one table at the top of the
 script, copied from the schematic, so a resized device is a one-line edit and the rows and
-routing follow. The cell measures 134.6 um x 224.6 um (30,231 um2), of which 22,194 um2 is
+routing follow. The cell measures 134.6 um x 224.6 um (30,244 um2), of which 22,194 um2 is
 MIM capacitance.
 
 .. image:: core_layout.png
@@ -89,18 +89,19 @@ only; wire resistance is not extracted.
    * - DRC
      - No violation in the kit's KLayout decks (main deck and maximal rule set)
    * - LVS
-     - 61 devices and 9 ports match (Magic extraction, netgen)
+     - 81 devices and 9 ports match (Magic extraction, netgen)
    * - Latch-up and wide-metal rules
      - The project's own rule script (``make rules``) finds no LU.b or wide-metal violation,
        worst tie distance 12.18 um
    * - Wiring capacitance
-     - 1545 fF in all, 98 fF on the pass gate, 178 fF on vgn
+     - 1711 fF in all
    * - Planted fault
      - The pair unit wired to the wrong gate fails LVS (XM1 24 um, XM2 40 um)
 
 Undershoot and overshoot for 0 to 10 mA and back in 100 ns into 100 pF (limit 150 mV each),
 from ``signoff sim signoff/sigma_rail.toml load_step`` at the three corners on the extracted
-core, each corner at its own temperature:
+core, each corner at its own temperature, before the slew boost and the dropout recovery
+were added (Wake and recovery from dropout gives the step at ss, 85 C with them):
 
 .. list-table::
    :header-rows: 1

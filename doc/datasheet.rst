@@ -126,7 +126,7 @@ outputs catch up, and then follows the loop to 0.9 V. The slow corner is the las
 Area
 ----
 
-The core, drawn and extracted, is 134.6 by 224.6 um, 30,231 um2 (doc/core_layout.rst). The
+The core, drawn and extracted, is 134.6 by 224.6 um, 30,244 um2 (doc/core_layout.rst). The
 rest of the macro is not drawn. Its estimate is about 35,000 um2 (0.035 mm2), the core
 and these:
 

@@ -5,7 +5,9 @@ Both cases start with the error amplifier overdriven and its outputs at a rail, 
 end when the Miller loop (VOUT, Cm, vgn, composite stage, VOUT) takes the pass gate back.
 This note sizes the parts that bring the loop into control early: the wake kick on vgn
 (xcvg to en, xcw), the slew boost on fb, and the dropout recovery on fa (XMSA1, XMSA2,
-XMGA). None of them draws current in regulation.
+XMGA). None of them draws current in regulation. Figures marked schematic come from the same
+benches run on the schematics (``signoff sim ... --schematic``) at the corner and point
+named; the rest are from the extracted core.
 
 Where the outputs sit
 ---------------------
@@ -67,9 +69,9 @@ schematic). The fb detector adds current while fb is down. XMSB0 copies the bias
 and two switches with their gates on fb pass it only while fb is a threshold below VIN.
 One half goes through the XMSB2/XMSB3 mirror at 1:3 as 3 uA of sink on vgn. The other half
 (XMSK1) feeds 1 uA back into vgp, which keeps the class-AB pair from closing onto vgn, so
-M7 is not left far on when the ramp ends. The net 2 uA raises the ramp to about 0.6 V/us
-at ss and -40 C, and the inrush stays near the 1 mA load (125 pF × 0.6 V/us = 75 uA on top
-of it).
+M7 is not left far on when the ramp ends. The net 2 uA raises the ramp to about 0.5 V/us
+at ss and -40 C on the extracted core, and the inrush stays near the 1 mA load (125 pF ×
+0.5 V/us = 63 uA on top of it).
 
 While the bias comes up, the folding sources are not yet on and the folding nodes sit low,
 so the detectors would fire early and drain the kick before the loop can use it. XMFAX and
@@ -91,7 +93,8 @@ fully-on MP until the amplifier has lifted vgn back to M5's threshold. The charg
 is about 0.4 V × 7 pF = 2.8 pC. The folding current, the coupling through Cm and the
 coupling through xcvg from the rising en give 3 to 6 uA, so it takes about 0.5 us, in
 which a supply edge of 0.52 V/us (0.8 to 1.32 V in 1 us) carries VOUT 0.26 V higher. The
-old design reached 1.278 V at ss, -40 C, 1.32 V (schematic).
+old design reached 1.278 V at ss, -40 C, 1.32 V, 0.1 mA, 100 pF on the schematic, and
+1.300 V at zero load into 0 pF on the extracted core.
 
 The recovery acts once fa falls, which happens when VOUT is 80 to 100 mV above its target.
 XMSA1 (gate fa) then feeds vgp through XMSA2, a follower from en that stops sourcing about
@@ -100,14 +103,63 @@ lift on to vgn. XMGA (gate fa) pulls the pass gate to VIN at the same time. With
 follower, a detector from VIN into vgp (2 um by 0.3 um) gave 1.031 V but, after a load
 release of 10 mA into 0 pF at ss, 85 C, drove vgn and vgp to VIN and left VOUT 264 mV low
 1 us later, against 2 mV on the old design. With the follower the release leaves 0.2 mV.
-XMGA at 2 and 4 um gave 1.042 and 1.051 V against 1.034 V at 1 um, because the fast gate
-rise rings VOUT back down and up again, so it stays at 1 um.
+XMGA at 2 and 4 um gave 1.042 and 1.051 V against 1.034 V at 1 um, so it stays at 1 um.
+These screening figures are from the dropout bench on the schematic at ss, -40 C, 1.32 V,
+0.1 mA, 100 pF.
 
 A floor on vgn, an always-on weak follower from VIN with its gate at vbn, held vgn near
 0.12 V in dropout and brought the peak to 1.021 V, but its static current into vgn at
 10 mA moved VOUT by 2.8 mV between zero load and 10 mA at ss, -40 C (0.1 mV without it),
 nearly the whole 0.3 % load budget. Gated by fb, it had too little drive at VIN of 0.8 V to
 hold vgn at all (1.101 V). Neither was kept.
+
+On the extracted core the fa node falls more slowly than on the schematic, and the row is
+missed at ss, -40 C by 5.6 mV (1.056 V at zero load into 0 pF). The detectors fire only
+once fa is a PMOS threshold below VIN, 80 to 100 mV of VOUT above its target, and an
+earlier detector has not been found.
+
+What it costs
+-------------
+
+Every added device is off in regulation, so the quiescent current does not move, but three
+figures moved on the extracted core, nominal sample (``signoff sim`` of each bench at every
+corner with the points named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Supply rejection at 100 kHz, 10 mA (psrr, 0 and 100 pF, -40 and 85 C, 1.08 and 1.32 V)
+     - -36.0 dB worst (ss, 85 C, 1.08 V, 100 pF)
+     - -27.9 dB worst (ss, -40 C, 1.08 V, 0 and 100 pF)
+   * - Phase margin at ff, -40 C, 1.32 V, zero load, 100 pF (loop)
+     - 46.3 deg
+     - 45.4 deg
+   * - Load kick ring ratio (kick, every load, 0 and 100 pF)
+     - 0.189 worst (tt, zero load, 100 pF)
+     - 0.199 worst (same point)
+   * - Disabled supply current at ff, 85 C (disabled)
+     - 0.53 uA
+     - 0.65 uA
+   * - Load step undershoot at ss, 85 C, 1.08 V, 100 pF (load_step)
+     - 136.7 mV
+     - 146.9 mV
+   * - Load step undershoot / overshoot at ss, 85 C, 1.08 V, 0 pF (load_step)
+     - 161.6 / 162.6 mV
+     - 148.6 / 161.5 mV
+   * - Quiescent current at tt (iq)
+     - 49.6 uA
+     - 49.6 uA
+
+The supply rejection is the kick's price. Once enabled, xcvg ties vgn to en, which the
+enable stage's driver holds at VIN, so about 0.3 of the supply ripple reaches M5's gate. On
+the schematic at ss, -40 C, 1.08 V, 100 pF the psrr bench reads -27.4 dB, and -37.8 dB with
+xcvg returned to VSS and everything else as it stands. The 1 uA fed into vgp while fb is down
+also takes some of the pull path's drive in a load step, which is where the undershoot at
+ss, 85 C grew. The remaining margins (2.9 dB of supply rejection, 3.1 mV of undershoot at
+ss, 85 C, 0.4 degrees of phase margin) are thin for the mismatch samples, which were not run.
 
 Figures
 -------

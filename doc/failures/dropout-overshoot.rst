@@ -14,8 +14,13 @@ the gate.
 
 Fix: the fa detector (Wake and recovery from dropout). Once VOUT is 80 to 100 mV above its
 target, fa falls; XMSA1 and the follower XMSA2 lift vgp to about a threshold below VIN, and
-XMGA pulls the pass gate up. On the schematic the worst point went from 1.278 V to 1.040 V
-(ss, -40 C, 1.32 V, no load, 0 pF).
+XMGA pulls the pass gate up. On the schematic at ss, -40 C, 1.32 V the peak went from
+1.278 V (0.1 mA, 100 pF) to 1.034 V at that point and 1.040 V at the worst point of the
+sweep (zero load, 0 pF). On the extracted core it is 1.056 V at that worst point, against
+1.300 V before (``signoff sim signoff/sigma_rail.toml dropout --corner ss_1p08V_m40C --at
+vdd=1.32 --at iload=0,1e-4 --at cload=0``), and 1.038 and 1.012 V at tt and ff, so the row
+is missed at ss by 5.6 mV and stands on the pending list. The fa node falls more slowly on
+the extracted core, and the detectors fire only once it is a PMOS threshold below VIN.
 
 Attempts on the way, all on the schematic at ss, -40 C, 1.32 V, 0.1 mA, 100 pF:
 

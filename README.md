@@ -48,7 +48,7 @@ schematics, at tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C with every point of 
 and its mismatch samples. Each is the worst over the three corners. The model rows come from the
 Python model with its parameters from block runs in the same sign-off, the logic rows from
 Icarus and the OpenROAD flow. doc/datasheet.rst holds the whole table, generated from that
-run, with its plots. The core is drawn (134.6 um by 224.6 um, 30,231 um2, DRC clean, LVS
+run, with its plots. The core is drawn (134.6 um by 224.6 um, 30,244 um2, DRC clean, LVS
 matched, doc/core_layout.rst), and its own configuration passes.
 
 | Row | Limit | Worst figure | Corner and point | Source |
