@@ -158,8 +158,13 @@ enable stage's driver holds at VIN, so about 0.3 of the supply ripple reaches M5
 the schematic at ss, -40 C, 1.08 V, 100 pF the psrr bench reads -27.4 dB, and -37.8 dB with
 xcvg returned to VSS and everything else as it stands. The 1 uA fed into vgp while fb is down
 also takes some of the pull path's drive in a load step, which is where the undershoot at
-ss, 85 C grew. The remaining margins (2.9 dB of supply rejection, 3.1 mV of undershoot at
-ss, 85 C, 0.4 degrees of phase margin) are thin for the mismatch samples, which were not run.
+ss, 85 C grew. On the schematic at that point the undershoot is 126.7 mV before, 129.0 mV
+after and 122.7 mV with XMSK1 left out. The remaining margins are thin. Over four mismatch
+samples on the extracted core (``--samples 4``) the supply rejection at ss, -40 C, 1.08 V,
+100 pF spans -28.7 to -26.9 dB, the wake at ss, 1.08 V spans 2.19 to 2.57 us, and the load
+step at ss, 85 C, 1.08 V, 100 pF reaches 154.6 mV of undershoot and 155.5 mV of overshoot in
+one sample (138.2 and 138.0 mV in the best), over the 150 mV limit. The old design was not
+sampled at that point.
 
 Figures
 -------
