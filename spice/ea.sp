@@ -69,20 +69,14 @@ XMDP2 vbp vbp q2 VIN sg13_lv_pmos w=16u l=0.3u ng=4       $ second gate drop of 
 XMDP1 q2 q2 VIN VIN sg13_lv_pmos w=6u l=0.5u              $ M7's length; 1.5 times a finger of M7 sets M7 at 1.5 uA with the output branch at 0.5 uA
 XMDPX vbp en VIN VIN sg13_lv_pmos w=0.5u l=0.13u
 
-* slew boost, off in regulation
-* A folding node falls only when the input pair is overdriven: fb when VOUT is far low
-* (wake, load step up, dropout), fa when it is far high (return from dropout, load
-* release). Its detector then acts in the direction of the overdrive. In regulation both
-* folding nodes sit about 0.1 V below VIN, so the detectors draw nothing.
+* dropout recovery
+* A folding node falls only when the input pair is overdriven: fa falls when VOUT is far
+* high (return from dropout, load release). In regulation both folding nodes sit about 0.1 V
+* below VIN, so the detector below draws next to nothing.
 XMFAX fa en VIN VIN sg13_lv_pmos w=0.5u l=0.13u           $ both folding nodes at VIN while disabled, so that
-XMFBX fb en VIN VIN sg13_lv_pmos w=0.5u l=0.13u           $ no detector fires while the bias comes up
-XMSB0 pb ib_ea VIN VIN sg13_lv_pmos w=16u l=1u ng=4       $ 2 uA copy of the bias, split between the two fb switches
-XMSB1 sb fb pb VIN sg13_lv_pmos w=0.5u l=0.5u             $ fb detector
-XMSB2 sb sb VSS VSS sg13_lv_nmos w=1u l=1u
-XMSB3 vgn sb VSS VSS sg13_lv_nmos w=3u l=1u ng=3          $ 3 uA more sink on vgn
-XMSK1 vgp fb pb VIN sg13_lv_pmos w=0.5u l=0.5u            $ 1 uA back into vgp, so the class-AB pair stays apart while fb is down
+XMFBX fb en VIN VIN sg13_lv_pmos w=0.5u l=0.13u           $ the detector does not fire while the bias comes up
 
-* After dropout vgn and vgp sit at VSS and VOUT follows VIN. The fa detector lifts vgp
+* After dropout vgn and vgp sit at VSS and VOUT follows VIN. The detector lifts vgp
 * through a follower from en, which lets go about a threshold below VIN, near vgp's level
 * in regulation, so a load release leaves no charge behind on vgp; XMGA pulls the pass
 * gate up directly while fa is down.
