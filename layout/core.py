@@ -46,15 +46,23 @@ DEVICES = {
     "XMDN2": ("nmos", 4, 1, 4, "vbn", "vbn", "q1"),
     "XMDN1": ("nmos", 0.75, 2, 1, "q1", "q1", "VSS"),
     "XMDNX": ("nmos", 0.5, 0.13, 1, "vbn", "enb", "VSS"),
-    "XMNAB": ("nmos", 1, 2, 1, "vbp", "ns", "VSS"),
+    "XMNAB": ("nmos", 4, 2, 2, "vbp", "nb", "VSS"),
     "XMDP2": ("pmos", 16, 0.3, 4, "vbp", "vbp", "q2"),
     "XMDP1": ("pmos", 6, 0.5, 1, "q2", "q2", "VIN"),
     "XMDPX": ("pmos", 0.5, 0.13, 1, "vbp", "en", "VIN"),
     "XMGN": ("nmos", 1, 0.13, 1, "vgn", "enb", "VSS"),
     "XMGP": ("pmos", 1, 0.13, 1, "vgp", "en", "VIN"),
-    # dropout recovery
+    # wake boost and dropout recovery
     "XMFAX": ("pmos", 0.5, 0.13, 1, "fa", "en", "VIN"),
     "XMFBX": ("pmos", 0.5, 0.13, 1, "fb", "en", "VIN"),
+    "XMWS": ("pmos", 2, 0.13, 1, "ps", "wk", "VIN"),
+    "XMSB0": ("pmos", 16, 1, 4, "pb", "ib_ea", "ps"),
+    "XMWT": ("pmos", 0.5, 1, 1, "wk", "ib_ea", "VIN"),
+    "XMWR": ("nmos", 0.5, 0.13, 1, "wk", "enb", "VSS"),
+    "XMSB1": ("pmos", 0.5, 0.5, 1, "sb", "fb", "pb"),
+    "XMSB2": ("nmos", 1, 1, 1, "sb", "sb", "VSS"),
+    "XMSB3": ("nmos", 3, 1, 3, "vgn", "sb", "VSS"),
+    "XMSK1": ("pmos", 0.5, 0.5, 1, "vgp", "fb", "pb"),
     "XMSA1": ("pmos", 2, 0.3, 1, "pa", "fa", "VIN"),
     "XMSA2": ("nmos", 2, 0.3, 1, "pa", "en", "vgp"),
     "XMGA": ("pmos", 1, 0.13, 1, "gate", "fa", "VIN"),
@@ -82,11 +90,14 @@ DEVICES = {
 }
 # cap_cmim: w, l (um), top plate, bottom plate, units in parallel (MIM.g allows 5625 um2 a unit)
 CAPS = {
-    "xcout": (130, 130, "VOUT", "VSS", 4),
+    "xcout": (134, 134, "VOUT", "VSS", 4),
     "xcm": (50, 50, "VOUT", "vgn", 1),
-    "xcvg": (38, 38, "vgn", "VSS", 1),
+    "xcvg": (38, 38, "vgn", "en", 1),
     "xcg": (10, 10, "VOUT", "gate", 1),
     "xcgp": (25, 25, "vgp", "vgn", 1),
+    # wake kick and wake window
+    "xcw": (25, 25, "VOUT", "enb", 1),
+    "xcwk": (14, 14, "wk", "VSS", 1),
 }
 
 LABELS = ["VIN", "VSS", "inp", "inn", "VOUT", "ib_ea", "ib_cpt", "en", "enb", "vgn", "vgp", "gate"]
@@ -99,10 +110,10 @@ ROWS = [
     ("nmos", ["dummy", *(UNIT[unit] for unit in PAIR), "dummy", "XMT", "XMNM1", "XMNM2", "XMNC2", "XMNR", "XMNP"]),
     ("nmos", ["XMNB1", "XMNB2", "XMNB3", "XMNB4", "XMNB5", "XMNB6", "XMNBX", "XMNAB", "XMDN2", "XMDNX", "XMDN1", "xm5",
               "XMFN", "XMGN", "XMNRX", "xm8", "xm9", "xsd4", "xms2", "xsd5", "xms3", "xma2", "xma3", "xrz",
-              "XMSA2"]),
+              "XMWR", "XMSB2", "XMSB3", "XMSA2"]),
     ("pmos", ["XMPR", "XMPT1", "XMPT2", "XMPN", "XMPC1", "XMPC2", "XMPB", "XMPAB", "XMPP1", "XMPP2",
               "XMDP2", "XMFP", "XMGP", "XMPRX", "XMPPX", "XMDPX", "XMDP1", "xm7", "xms1", "xmib", "xmb1", "xm6", "xsd1", "xsd2", "xsd3", "xma1",
-              "XMFAX", "XMFBX", "XMSA1", "XMGA"]),
+              "XMFAX", "XMFBX", "XMWS", "XMWT", "XMSB0", "XMSB1", "XMSK1", "XMSA1", "XMGA"]),
     ("pmos", ["xmp"]),
 ]
 

@@ -1,5 +1,5 @@
 * sigma-rail push-pull composite power transistor
-.subckt cpt VIN VSS vgn vgp gate VOUT ib_cpt ib_ea en enb ns
+.subckt cpt VIN VSS vgn vgp gate VOUT ib_cpt ib_ea en enb
 
 * Ib1 into node 2, mirrored 1:3 from the bias sink
 xmib ib_cpt ib_cpt VIN VIN sg13_lv_pmos w=1u l=2u ng=1         ; long L for mirror accuracy at 0.1 V headroom
@@ -28,7 +28,7 @@ xms2 ns ns VSS VSS sg13_lv_nmos w=1u l=2u ng=1                 ; long L, low thr
 xms3 VOUT ns VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1            ; about 2.4 uA at tt 27 C; the low zero-load gain-bandwidth leaves it only the hot margin
 
 * compensation
-xcvg vgn VSS cap_cmim w=38u l=38u                              ; 2.17 pF, holds vgn's share of a VOUT swing through Cm near 0.6, which with xcg ends the inner loop's limit cycle
+xcvg vgn en cap_cmim w=38u l=38u                               ; 2.17 pF to en, an AC ground once enabled; holds vgn's share of a VOUT swing through Cm near 0.6, which with xcg ends the inner loop's limit cycle
 xcg VOUT gate cap_cmim w=10u l=10u                             ; 0.15 pF local feedback around MP: damps the inner loop at 1 mA and 0 pF, so xcvg can be smaller and the load step faster
 xcm VOUT vgn cap_cmim w=50u l=50u                              ; 3.75 pF Miller: GBW 0.6 to 1.3 MHz at zero load, 2 to 8 MHz at 10 mA, where the amplifier's bias has grown
 
@@ -39,6 +39,13 @@ xcm VOUT vgn cap_cmim w=50u l=50u                              ; 3.75 pF Miller:
 xma1 na gate VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1          ; 1/1000 of MP, about 10 uA at 10 mA
 xma2 na na VSS VSS sg13_lv_nmos w=3u l=0.5u ng=3               ; 3:1 down onto ib_ea, short for a fast mirror
 xma3 ib_ea na VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+
+* wake kick
+* xcvg returns to en, an AC ground once enabled, so en's rising edge lifts vgn from VSS to
+* about M5's threshold (2.17 pF over the 7 pF on vgn, times VIN) before the bias is up, and
+* the Miller loop holds the pass gate from the start of the wake. The same step reaches
+* VOUT through Cm; xcw takes most of it back with enb's falling edge.
+xcw VOUT enb cap_cmim w=25u l=25u                              ; 0.94 pF, about 0.7 of Cm times the vgn kick over VIN
 
 * disabled: gate and node 2 to VIN, sink off
 xsd1 ib_cpt en VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -52,5 +59,5 @@ xsd5 ns enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * the pass gate is a net of core, where a loop break can reach it
 .subckt pass VIN VSS gate VOUT
 xmp VOUT gate VIN VIN sg13_lv_pmos w=500u l=0.13u ng=100       ; 100 fingers of 5 um, 10 mA at 180 mV dropout
-xcout VOUT VSS cap_cmim w=130u l=130u                          ; 25 pF for the inner loop at zero load and 0 pF
+xcout VOUT VSS cap_cmim w=134u l=134u                          ; 26.6 pF for the inner loop at zero load and 0 pF; 134 um so that its four units cover the transistor rows
 .ends pass

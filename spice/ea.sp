@@ -1,5 +1,5 @@
 * ea: folded-cascode error amplifier with class-AB output control
-.subckt ea VIN VSS inp inn vgn vgp ib_ea en enb gate ib_cpt ns
+.subckt ea VIN VSS inp inn vgn vgp ib_ea en enb gate ib_cpt
 
 * pmos reference, 1 uA from the bias block
 XMPR  ib_ea ib_ea VIN VIN sg13_lv_pmos w=8u l=1u ng=2     $ two 0.5 uA units, wide for low saturation voltages
@@ -53,10 +53,11 @@ XMPP1 vcp vcp pp1 VIN sg13_lv_pmos w=0.5u l=1u
 XMPP2 pp1 vcp VIN VIN sg13_lv_pmos w=0.5u l=1u
 XMPPX vcp en VIN VIN sg13_lv_pmos w=0.5u l=0.13u
 
-* class-AB references
-* The class-AB diodes take their currents from cpt's 1 uA diodes (ib_cpt and the sink's ns),
-* not from ib_ea: ib_ea grows with MP's current, and class-AB currents that followed it would
-* raise the inner loop's gain at load.
+* class-AB reference of the VSS loop
+* The VSS loop takes its current from cpt's 1 uA diode, not from ib_ea. ib_ea grows with MP's
+* current, and an M5 current that followed it raised the inner loop's gain at 10 mA so far that
+* a small load kick rang at 0.77. The VIN loop still follows ib_ea, so M7 and M9 grow with the
+* load and the gate is released fast after a 10 mA step.
 * class-AB diodes from VSS, 1 uA
 XMPAB vbn ib_cpt VIN VIN sg13_lv_pmos w=1u l=2u           $ copy of cpt's 1 uA diode
 XMDN2 vbn vbn q1 VSS sg13_lv_nmos w=4u l=1u ng=4          $ second gate drop of the VSS loop
@@ -64,19 +65,29 @@ XMDN1 q1 q1 VSS VSS sg13_lv_nmos w=0.75u l=2u             $ one finger of M5 at 
 XMDNX vbn enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * class-AB diodes from VIN, 1 uA
-XMNAB vbp ns VSS VSS sg13_lv_nmos w=1u l=2u               $ copy of cpt's 1 uA sink diode
+XMNAB vbp nb VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 XMDP2 vbp vbp q2 VIN sg13_lv_pmos w=16u l=0.3u ng=4       $ second gate drop of the VIN loop
 XMDP1 q2 q2 VIN VIN sg13_lv_pmos w=6u l=0.5u              $ M7's length; 1.5 times a finger of M7 sets M7 at 1.5 uA with the output branch at 0.5 uA
 XMDPX vbp en VIN VIN sg13_lv_pmos w=0.5u l=0.13u
 
-* dropout recovery
-* A folding node falls only when the input pair is overdriven: fa falls when VOUT is far
-* high (return from dropout, load release). In regulation both folding nodes sit about 0.1 V
-* below VIN, so the detector below draws next to nothing.
+* slew boost, off in regulation
+* A folding node falls only when the input pair is overdriven: fb when VOUT is far low
+* (wake, load step up, dropout), fa when it is far high (return from dropout, load
+* release). Its detector then acts in the direction of the overdrive. In regulation both
+* folding nodes sit about 0.1 V below VIN, so the detectors draw nothing.
 XMFAX fa en VIN VIN sg13_lv_pmos w=0.5u l=0.13u           $ both folding nodes at VIN while disabled, so that
-XMFBX fb en VIN VIN sg13_lv_pmos w=0.5u l=0.13u           $ the detector does not fire while the bias comes up
+XMFBX fb en VIN VIN sg13_lv_pmos w=0.5u l=0.13u           $ no detector fires while the bias comes up
+XMWS  ps wk VIN VIN sg13_lv_pmos w=2u l=0.13u             $ wake window: opens the boost's supply until wk rises
+XMSB0 pb ib_ea ps VIN sg13_lv_pmos w=16u l=1u ng=4        $ 2 uA copy of the bias, split between the two fb switches
+XMWT  wk ib_ea VIN VIN sg13_lv_pmos w=0.5u l=1u           $ about 60 nA into xcwk, wk reaches a threshold below VIN 3 us after the bias
+XMWR  wk enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u          $ wk held low while disabled
+xcwk  wk VSS cap_cmim w=14u l=14u                          $ 0.29 pF
+XMSB1 sb fb pb VIN sg13_lv_pmos w=0.5u l=0.5u             $ fb detector
+XMSB2 sb sb VSS VSS sg13_lv_nmos w=1u l=1u
+XMSB3 vgn sb VSS VSS sg13_lv_nmos w=3u l=1u ng=3          $ 3 uA more sink on vgn
+XMSK1 vgp fb pb VIN sg13_lv_pmos w=0.5u l=0.5u            $ 1 uA back into vgp, so the class-AB pair stays apart while fb is down
 
-* After dropout vgn and vgp sit at VSS and VOUT follows VIN. The detector lifts vgp
+* After dropout vgn and vgp sit at VSS and VOUT follows VIN. The fa detector lifts vgp
 * through a follower from en, which lets go about a threshold below VIN, near vgp's level
 * in regulation, so a load release leaves no charge behind on vgp; XMGA pulls the pass
 * gate up directly while fa is down.

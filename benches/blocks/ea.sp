@@ -8,13 +8,11 @@ vld vin_ld 0 {vdd}
 iib ib_ea 0 {ib*enable}
 iibc ib_cpt 0 {ib*enable}
 xmib ib_cpt ib_cpt vin_ea vin_ea sg13_lv_pmos w=1u l=2u ng=1
-xms1 ns ib_cpt vin_ea vin_ea sg13_lv_pmos w=1u l=2u ng=1
-xms2 ns ns 0 0 sg13_lv_nmos w=1u l=2u ng=1
 ven en 0 {vdd*enable}
 venb enb 0 {vdd*(1-enable)}
 
 * amplifier, VREF on inn
-xea vin_ea 0 inp inn vgn vgp ib_ea en enb vin_ea ib_cpt ns ea
+xea vin_ea 0 inp inn vgn vgp ib_ea en enb vin_ea ib_cpt ea
 vinn inn 0 {vref}
 
 * M5 and M7 of the composite stage as loads, Miller capacitor
