@@ -27,8 +27,7 @@ vsense vout vout_ladder 0
 vforce vout_force 0 0.9
 rforce vout_force vout {rforce}
 
-* KLU gave the figures of the default solver on this deck, in 55 to 95 % of its time (ss, one point)
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .control
 let idis = vector(32)
 let gate = vector(32)

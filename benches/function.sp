@@ -25,8 +25,7 @@ vset set 0 pwl(0 1m 1u 1m 1.001u 0 10u 0 10.1u 1m 15u 1m 15.1u 10m 20u 10m 20.1u
 bload vout 0 i = v(set) * tanh(max(v(vout), 0) / 0.03)
 cl vout 0 {cload + 1f}
 
-* KLU gave the figures of the default solver on this deck, in 55 to 95 % of its time (ss, one point)
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .save v(vout) v(set)
 .tran 20n 30u
 

@@ -8,8 +8,7 @@ ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
 ren en_src en 1k
 xdut vin 0 vref en trim4 trim3 trim2 trim1 trim0 vout sigma_rail
 
-* KLU gave the figures of the default solver on this deck, in 55 to 95 % of its time (ss, one point)
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .save v(vout) i(vin)
 .tran 50n 20u
 .meas tran isupply avg i(vin) from=15u to=20u

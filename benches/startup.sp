@@ -16,8 +16,7 @@ xdut vin 0 vref en trim4 trim3 trim2 trim1 trim0 vout sigma_rail
 rload vout 0 900
 cl vout 0 100p
 
-* KLU gave the figures of the default solver on this deck, in 55 to 95 % of its time (ss, one point)
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .save v(vout) i(vin)
 
 * For each ramp: the last time after VIN's 95 % point that VOUT is outside 1 % of

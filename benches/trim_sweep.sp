@@ -19,8 +19,7 @@ rt0 t0_src trim0 1k
 xdut vin 0 vref en trim4 trim3 trim2 trim1 trim0 vout sigma_rail
 iload vout 0 1m
 
-* KLU gave the figures of the default solver on this deck, in 55 to 95 % of its time (ss, one point)
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .save v(vout)
 
 * Each code is read as the mean of the last 0.4 us of its 2 us window. Against one

@@ -100,9 +100,10 @@ VIN ramps inside the transient because a fresh operating point at 1.32 V costs m
 ramp, and at ss, -40 C it needed dynamic gmin stepping (50 s of CPU time on one run). On
 mismatch sample 1 at tt with VREF 0.582 V the ramped transient gave every one of the 18
 averages within 0.1 uV of a version that ran a separate transient with its own operating point
-at each supply. The deck uses the KLU solver, which gave the same code and the same 18
-averages to the last digit as the default solver on that sample and on the nominal part at ss
-with VREF 0.618 V, in about two thirds of the CPU time (40 against 60 s at ss).
+at each supply. KLU gave the same code and the same 18 averages to the last digit as the default solver on
+that sample and on the nominal part at ss with VREF 0.618 V, in about two thirds of the CPU
+time, but the bench stays on the default solver: on the iq bench KLU failed an operating point
+at ss, -40 C that the default solver found (failure note bench-time-cuts).
 Code, supply and temperature change only by ``alter`` and
 ``option``, never by ``reset``, because a reset reads the netlist again and could draw a new
 mismatch sample, so the part measured would not be the part trimmed. Any ngspice error, an

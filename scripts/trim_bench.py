@@ -67,8 +67,6 @@ rt1 t1_src trim1 1k
 rt0 t0_src trim0 1k
 xdut vin 0 vref en trim4 trim3 trim2 trim1 trim0 vout sigma_rail
 iload vout 0 pwl(0 1m 1 1m)
-* KLU gives the same readings as the default solver at tt and ss, in two thirds of the time
-.options klu
 .end
 """
 

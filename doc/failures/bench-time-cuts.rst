@@ -50,3 +50,18 @@ Cutting the load step from 13 to 9 us put its last window 3 us after the release
 is still coming back from the release dip at 100 pF, and the settled peak-to-peak read
 0.86 mV against 0.015 mV. The run is 10 us long, so the last window is again 4 us after the
 release (0.026 mV), with the same undershoot and overshoot.
+
+KLU on the transient decks
+--------------------------
+
+The transient decks were moved to the KLU solver after one point of each was run both ways
+(``signoff sim`` at ss_1p08V_m40C, then the same run folder with ``.options klu``): every
+printed figure of the kick, load-step, function, start-up and trim-sweep decks agreed to the
+digits printed, the quiescent current to 0.003 % and the disabled current to 0.1 %, in 55 to
+95 % of the CPU time. On the design with the load-following amplifier bias the iq deck then
+failed its operating point at ss, -40 C ("timestep too small" after dynamic and true gmin
+stepping, singular matrix at the ladder's tap nodes while EN is low), where the default solver
+found it (22.38 uA). Every deck that starts disabled (iq, function, start-up, disabled) is back
+on the default solver, and so are the trim sweep and the trim bench, whose runs had not been
+checked with KLU on this design at every corner. The kick and load-step decks keep KLU: they
+start enabled and ran every point of their rows at the three corners with it.
