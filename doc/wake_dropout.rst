@@ -4,7 +4,7 @@ Wake and recovery from dropout
 Both cases start with the error amplifier overdriven and its outputs at a rail, and both
 end when the Miller loop (VOUT, Cm, vgn, composite stage, VOUT) takes the pass gate back.
 This note sizes the parts that bring the loop into control early: the wake kick on vgn
-(xcvg to en, xcw), the slew boost on fb, and the dropout recovery on fa (XMSA1, XMSA2,
+(xcvg to en, xcw), the slew boost on fb in its wake window, and the dropout recovery on fa (XMSA1, XMSA2,
 XMGA). None of them draws current in regulation. Figures marked schematic come from the same
 benches run on the schematics (``signoff sim ... --schematic``) at the corner and point
 named; the rest are from the extracted core.
@@ -17,7 +17,7 @@ extracted core at 1 mA into 100 pF, ss_1p08V_m40C at 1.08 V, had vgn at 0.385 V,
 0.658 V and the pass gate at 0.49 V. Over the corners and loads of 0 to 10 mA, vgn ran from
 0.305 V (ff, 85 C, 10 mA) to 0.467 V (ss, 85 C, zero load).
 
-When the input pair is overdriven, the tail (about 5 uA) exceeds the 3.5 uA of the folding
+When the input pair is overdriven, the tail exceeds the current of the folding
 source on the side that takes it, so that folding node (fb when VOUT is low, fa when it is
 high) falls to the tail node and its cascode turns off. The class-AB pair then loses its
 feed on that side: with fb down, nothing sources into vgp, and the floating pair pulls vgp
@@ -65,13 +65,23 @@ overshot, because enb falls a few ns before en rises and VOUT went 7 to 9 mV neg
 first.
 
 The ramp at 1.25 uA would take 2.7 us from 0 to 0.9 V at ss and -40 C (3.99 us wake on the
-schematic). The fb detector adds current while fb is down. XMSB0 copies the bias at 2 uA,
+schematic of the design with the 5.3 uA tail; 4.33 us with the 3 uA zero-load tail of the
+load-following bias). The fb detector adds current while fb is down. XMSB0 copies the bias at 2 uA,
 and two switches with their gates on fb pass it only while fb is a threshold below VIN.
 One half goes through the XMSB2/XMSB3 mirror at 1:3 as 3 uA of sink on vgn. The other half
 (XMSK1) feeds 1 uA back into vgp, which keeps the class-AB pair from closing onto vgn, so
 M7 is not left far on when the ramp ends. The net 2 uA raises the ramp to about 0.5 V/us
 at ss and -40 C on the extracted core, and the inrush stays near the 1 mA load (125 pF ×
 0.5 V/us = 63 uA on top of it).
+
+Armed in regulation, the boost's detectors leak enough at ff, 85 C (fb sits only about
+0.1 V below VIN) to cost 2.6 degrees of zero-load phase margin, so the boost is open only in
+a wake window. XMWT charges xcwk (0.29 pF) from the bias at about 60 nA, and XMWS, in series
+with XMSB0, conducts while wk is low. It closes once wk is a PMOS threshold below VIN, about
+3 us after the bias is up at every corner (0.29 pF times about 0.6 V over 60 nA at ss, and the
+current and the threshold both grow at ff). XMWR holds wk at VSS while disabled, so each
+enable opens a new window. After the window the boost's supply is open and its detectors draw
+nothing, so load steps and dropout see the amplifier alone.
 
 While the bias comes up, the folding sources are not yet on and the folding nodes sit low,
 so the detectors would fire early and drain the kick before the loop can use it. XMFAX and
@@ -113,118 +123,70 @@ A floor on vgn, an always-on weak follower from VIN with its gate at vbn, held v
 nearly the whole 0.3 % load budget. Gated by fb, it had too little drive at VIN of 0.8 V to
 hold vgn at all (1.101 V). Neither was kept.
 
-On the extracted core the fa node falls more slowly than on the schematic, and the row is
-missed at ss, -40 C by 5.6 mV (1.056 V at zero load into 0 pF). The detectors fire only
-once fa is a PMOS threshold below VIN, 80 to 100 mV of VOUT above its target, and an
-earlier detector has not been found.
-
-What it costs
--------------
-
-Every added device is off in regulation, so the quiescent current does not move, but three
-figures moved on the extracted core, nominal sample (``signoff sim`` of each bench at every
-corner with the points named):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Before
-     - After
-   * - Supply rejection at 100 kHz, 10 mA (psrr, 0 and 100 pF, -40 and 85 C, 1.08 and 1.32 V)
-     - -36.0 dB worst (ss, 85 C, 1.08 V, 100 pF)
-     - -27.9 dB worst (ss, -40 C, 1.08 V, 0 and 100 pF)
-   * - Phase margin at ff, -40 C, 1.32 V, zero load, 100 pF (loop)
-     - 46.3 deg
-     - 45.4 deg
-   * - Load kick ring ratio (kick, every load, 0 and 100 pF)
-     - 0.189 worst (tt, zero load, 100 pF)
-     - 0.199 worst (same point)
-   * - Disabled supply current at ff, 85 C (disabled)
-     - 0.53 uA
-     - 0.65 uA
-   * - Load step undershoot at ss, 85 C, 1.08 V, 100 pF (load_step)
-     - 136.7 mV
-     - 146.9 mV
-   * - Load step undershoot / overshoot at ss, 85 C, 1.08 V, 0 pF (load_step)
-     - 161.6 / 162.6 mV
-     - 148.6 / 161.5 mV
-   * - Quiescent current at tt (iq)
-     - 49.6 uA
-     - 49.6 uA
-
-The supply rejection is the kick's price. Once enabled, xcvg ties vgn to en, which the
-enable stage's driver holds at VIN, so about 0.3 of the supply ripple reaches M5's gate. On
-the schematic at ss, -40 C, 1.08 V, 100 pF the psrr bench reads -27.4 dB, and -37.8 dB with
-xcvg returned to VSS and everything else as it stands. The 1 uA fed into vgp while fb is down
-also takes some of the pull path's drive in a load step, which is where the undershoot at
-ss, 85 C grew. On the schematic at that point the undershoot is 126.7 mV before, 129.0 mV
-after and 122.7 mV with XMSK1 left out. The remaining margins are thin. Over four mismatch
-samples on the extracted core (``--samples 4``) the supply rejection at ss, -40 C, 1.08 V,
-100 pF spans -28.7 to -26.9 dB, the wake at ss, 1.08 V spans 2.19 to 2.57 us, and the load
-step at ss, 85 C, 1.08 V, 100 pF reaches 154.6 mV of undershoot and 155.5 mV of overshoot in
-one sample (138.2 and 138.0 mV in the best), over the 150 mV limit. The old design was not
-sampled at that point.
+On the design as it stands the row is met on the extracted core (table below). An earlier
+version, with the slew boost armed in regulation and the 5.3 uA tail, missed it at ss, -40 C
+by 5.6 mV (1.056 V), because its fa node fell more slowly.
 
 Figures
 -------
 
-All figures are from the extracted core with the other blocks as schematics, nominal sample,
-from ``signoff sim signoff/sigma_rail.toml BENCH --corner NAME`` with the points named.
-Before is the design as the design review ran it, after is this one.
+Every figure below is from the extracted core with the other blocks as schematics, nominal
+sample, from one ``signoff sim signoff/sigma_rail.toml BENCH`` run of each bench over its rows'
+points at the three corners, on the design as it stands (amplifier tail at 3 uA at zero load
+with the load-following bias, kick, boost in its wake window, dropout detector). "Before" is
+the design as the design review ran it.
 
-.. list-table:: Wake into 900 Ohm and 100 pF (wake, ``--at vdd=1.08,1.32``)
+.. list-table:: Wake into 900 Ohm and 100 pF (wake)
    :header-rows: 1
 
    * - Corner and VIN
-     - Wake to 1 %, before / after
-     - Peak VIN current, before / after
-     - Largest fall below the running peak, after
+     - Wake to 1 %, before / now
+     - Peak VIN current, before / now
+     - Largest fall below the running peak, now
    * - ss, -40 C, 1.08 V
-     - 2.43 / 2.35 us
-     - 21.0 / 1.06 mA
-     - 11.1 mV
+     - 2.43 / 2.23 us
+     - 21.0 / 1.10 mA
+     - 13.8 mV
    * - ss, -40 C, 1.32 V
-     - 1.91 / 1.68 us
-     - 23.2 / 1.07 mA
-     - 13.2 mV
+     - 1.91 / 1.60 us
+     - 23.2 / 1.13 mA
+     - 23.5 mV
    * - tt, 27 C, 1.08 V
-     - n/a / 1.18 us
-     - n/a / 1.13 mA
-     - 16.4 mV
+     - not run / 1.12 us
+     - not run / 1.18 mA
+     - 20.5 mV
    * - tt, 27 C, 1.32 V
-     - n/a / 0.89 us
-     - n/a / 1.14 mA
-     - 19.3 mV
+     - not run / 0.85 us
+     - not run / 1.21 mA
+     - 31.4 mV
    * - ff, 85 C, 1.08 V
-     - n/a / 0.66 us
-     - n/a / 1.24 mA
-     - 24.1 mV
+     - not run / 0.63 us
+     - not run / 1.30 mA
+     - 30.0 mV
    * - ff, 85 C, 1.32 V
-     - n/a / 0.51 us
-     - n/a / 1.43 mA
-     - 30.4 mV
+     - not run / 0.49 us
+     - not run / 1.44 mA
+     - 46.2 mV
 
-.. list-table:: Recovery from dropout, VIN back to 1.32 V, no load capacitor (dropout,
-   ``--at vdd=1.32 --at iload=0,1e-4 --at cload=0``)
+.. list-table:: Recovery from dropout, VIN back to 1.32 V, no load capacitor (dropout)
    :header-rows: 1
 
    * - Corner
      - VOUT peak at 0 / 0.1 mA
    * - ss, -40 C
-     - 1.056 / 1.049 V
+     - 1.003 / 0.996 V
    * - tt, 27 C
-     - 1.030 / 1.038 V
+     - 1.002 / 0.989 V
    * - ff, 85 C
-     - 1.012 / 1.005 V
+     - 0.994 / 0.976 V
 
-Before the change, the same bench at ss with the return to 1.08 V reached 1.080 V, and at
-ss with the return to 1.32 V the schematic reached 1.278 V. A sweep of the dropout bench on
-the schematic over 0, 0.1 and 1 mA, 0 and 100 pF and both supplies put the highest peak at
-1.32 V and at 0 or 0.1 mA at every corner, with 100 pF within 5 mV of 0 pF (worst 1.040 V at
-ss, zero load, 0 pF), so the row runs the two loads at 1.32 V into 0 pF.
+Before the change the same bench at ss reached 1.300 V at zero load into 0 pF. A sweep of
+the dropout bench on the schematic of an earlier version over 0, 0.1 and 1 mA, 0 and 100 pF
+and both supplies put the highest peak at 1.32 V and at 0 or 0.1 mA at every corner, with
+100 pF within 5 mV of 0 pF, so the row runs the two loads at 1.32 V into 0 pF.
 
-Start-up (startup) settles in 1.99, 0.56 and 0.19 us at ss, tt and ff, against 2.59 us at ss
-before, with a peak VIN current of 1.2 to 1.3 mA. The wake from a floating VOUT at zero load
-(wake_float) takes 1.59, 3.48 and 1.96 us at ss, tt and ff, against 7.74, 6.02 and 3.05 us
-in the datasheet.
+The kick lowers supply rejection, because once enabled xcvg ties vgn to en, which the enable
+stage's driver holds at VIN. With the load-following bias the loop gain at 10 mA is higher,
+and the psrr row reads -33.2 dB at worst (ss, 85 C, 1.08 V, 100 pF), against -36.0 dB before.
+Start-up settles in 1.90 us at worst (ss), and the disabled rows hold (gate 0.049 mV below
+VIN, pull-down 0.026 uA, disabled current 0.58 uA at ff, 85 C).

@@ -33,3 +33,8 @@ Attempts on the way, all on the schematic at ss, -40 C, 1.32 V, 0.1 mA, 100 pF:
   2.4 mV at ff, 85 C. The same floor switched by fb: 1.101 V, because at 0.8 V of VIN the
   switch has too little gate drive.
 - XMGA at 2 and 4 um: 1.042 and 1.051 V, against 1.034 V at 1 um.
+
+On the design with the load-following bias (the amplifier's tail at 3 uA at zero load, the
+slew boost only in its wake window) the row is met: 1.0027 V at worst, at ss, -40 C, 1.32 V,
+zero load into 0 pF, extracted core, over its six points
+(``signoff sim signoff/sigma_rail.toml dropout``).

@@ -38,7 +38,19 @@ design). At ff, 10 mA, 100 pF on the schematic the ring is 0.463, 0.370 with the
 instead of 3:1, and 0.465 with a 0.94 pF capacitor on na, so the mirror's speed is not the
 cause and the amount of the boost is.
 
-Mend to be made: the copy must raise only the tail and the folding sources (their gates, or a
-second tail beside XMT with two matched folding copies), not ib_ea, so that the class-AB
-control and the pull path keep their zero-load currents at load. This changes the ports of ea
-and was not done. Until then the row kick_ring stands open with 0.438 at ff, 10 mA, 100 pF.
+Mend
+----
+
+The class-AB references are split. The VSS loop (XMPAB, which sets M5) takes its 1 uA from
+cpt's fixed diode on ib_cpt, and the VIN loop (XMNAB, which sets M7 and through the mirror
+M9) still follows ib_ea. With every current of the amplifier following the load the ring at
+ff, 10 mA, 100 pF was 0.776 on the schematic, with only the VSS loop following 0.768, and with
+only the VIN loop following 0 (``signoff sim ... kick --schematic --corner ff_1p32V_85C --at
+iload=1e-2,1e-3 --at cload=1e-10,0``). So M5's current at load is what raised the inner loop's
+gain. On the extracted core the row now reads 0.187 at worst (ff, zero load, 100 pF) over its
+24 points (``signoff sim signoff/sigma_rail.toml kick``).
+
+The price is at the load step and in regulation at load. A fixed M5 beside a growing output
+branch moves the floating pair's balance, so VOUT falls by 7.4 mV from zero load to 10 mA at
+ff, 85 C, 1.32 V (function_all 0.93 %, 0.35 % before), and the step at ss, 85 C undershoots
+more (failure note load-step-low-tail).

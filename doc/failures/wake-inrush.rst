@@ -41,3 +41,29 @@ The third keeps the most margin on the wake-up row (3 us), so it stays, and the 
 on the pending list with 30.4 mV at ff, 1.32 V. Smaller partial kicks were tried as well
 (part of xcvg to VSS, schematic, ss, 1.08 V): with 0.8, 1.2 and 1.6 pF to en, VOUT jumped
 and fell by 138, 81 and 29 mV.
+
+With the load-following amplifier bias
+--------------------------------------
+
+The amplifier's tail is now 3 uA at zero load, so the controlled ramp is slower still, and
+the slew boost that it needs cost zero-load margin once it was always armed: at ff, 85 C,
+1.32 V, zero load into 100 pF the loop bench read 50.0 degrees with the boost against 53.4
+without it (schematic), and 41.6 degrees on the worst of 8 mismatch samples of the extracted
+core. In regulation fb sits about 0.1 V below VIN, and the detector's subthreshold current
+(150 nA into vgn through the 1:3 mirror at ff, 85 C) makes a path from fb to vgn beside the
+cascode. Attempts, each on the schematic with the loop bench at that point and the wake bench
+at ss, -40 C, 1.08 V:
+
+1. Detectors at 0.13 um instead of 0.5 um (0.5 and 1 um wide): 46.4 and 43.6 degrees, worse.
+2. A PMOS diode in series with the detectors' source, 2/0.5, 4/2 and 16/2 um: 52.4, 52.4 and
+   52.2 degrees, but the wake took 3.85, 3.86 and 3.57 us.
+3. No boost at all: 52.6 degrees, wake 4.33 us.
+
+The boost is now open only in a wake window. XMWT charges xcwk (0.29 pF) from the bias at
+about 60 nA, and XMWS, in series with the boost's current source, opens while wk is low and
+closes once wk is a threshold below VIN, about 3 us after the bias is up; XMWR holds wk at VSS
+while disabled. On the schematic this gave 52.35 degrees and a 1.76 us wake at ss. On the
+extracted core (``signoff sim signoff/sigma_rail.toml wake`` and ``loop``) the wake takes
+2.23 us at worst (ss, 1.08 V), the inrush is 1.10 to 1.44 mA, the worst of 8 samples of phase
+margin at the zero-load points is 46.5 degrees, and the dip is 13.8 mV at ss, 1.08 V and 46.2 mV
+at ff, 1.32 V, so the dip row stays on the pending list.
