@@ -564,6 +564,23 @@ core the iq bench gives 43.35 uA nominal and 38.3 to 48.8 uA over 20 samples.
 .. include:: composite_iq_table.rst
 
 
+The class-AB references at load
+-------------------------------
+
+With every current of the amplifier following ib_ea, the class-AB diodes follow the load too,
+and at 10 mA M5 runs at several times its zero-load current. gm5 times Rz is the larger term of
+A_E, so the inner loop's gain rises with it, and a 20 uA load kick at ff, 10 mA rang at 0.44
+extracted. The VSS loop (XMPAB, which sets M5) now takes its 1 uA from cpt's fixed diode on
+ib_cpt, while the VIN loop (XMNAB, which sets M7 and through the mirror M9 and M6) still follows
+ib_ea, so the pull and push currents at the gate grow with the load and release the gate fast
+after a step. On the schematic at ff, 10 mA, 100 pF the ring is 0.78 with both loops following
+ib_ea, 0.77 with only the VSS loop following and 0 with only the VIN loop following. The
+extracted core reads 0.187 at worst over the kick row's 24 points, and the worst of 8 mismatch
+samples at the zero-load points is 46.5 degrees (ff, 85 C, 1.32 V). The cost is a systematic
+offset at load, because M5 no longer scales with the output branch: VOUT falls by 7.4 mV from
+zero load to 10 mA at ff, 85 C, 1.32 V, and the undershoot of the load step at ss, 85 C grows
+(failure note load-step-low-tail).
+
 Regenerating the table
 ----------------------
 

@@ -272,3 +272,82 @@ corners (all settle), kicks at 0.3, 3 and 5 mA with 0 and 20 pF at tt (no ringin
 kick at ff, -40 C, 1.32 V at zero load into 100 pF (0.219), wake-up and start-up at ss and
 ff, and supply steps between 1.08 and 1.32 V in 100 ns at ff, 85 C (at most 70 mV, settling).
 It did not run the phase-margin bench or any mixed corner.
+
+Review of the drawn and modelled design
+---------------------------------------
+
+The design as it stood after the model, the trim procedure, the logic flow and the datasheet
+landed was reviewed with one whole CI run on a fresh clone, every netlist read, the wake and a
+recovery from dropout run with their inner nodes saved, and mismatch runs at the thinnest
+points. The fixes changed the loop's bias and compensation, so the changed design was read
+again by a fresh reviewer (next section). Figures are from the extracted core, from
+``signoff sim`` runs of the named benches over their rows' points at the three corners, unless
+a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV19
+     - Phase margin at ff, -40 C, 1.32 V, zero load, 100 pF: 46.3 degrees nominal, 44.69 on
+       the worst of 8 mismatch samples.
+     - serious
+     - The amplifier's tail runs at 3 uA at zero load instead of 5.3 uA, which lowers the
+       zero-load gain-bandwidth against the complex pair, and a copy of MP's current raises
+       the bias with the load (doc/composite_analysis.rst, zero-load stability). The hot sink
+       shrinks from 11 to 6 um. Worst of 8 samples at the zero-load points now 46.5 degrees
+       (ff, 85 C, 1.32 V).
+     - Own row ``phase_margin_mismatch`` at every corner; ``phase_margin``.
+   * - RV20
+     - Quiescent current at tt: 49.64 uA nominal, up to 55.7 uA over 10 samples; 102.2 uA at
+       ff, 85 C.
+     - serious
+     - The lower tail and folding currents and the smaller sink; M6/M9, set by the VIN
+       class-AB loop, carries most of the remaining spread (doc/composite_iq_table.rst, run on the design before the class-AB split of the next review).
+       Now 43.2 uA nominal and 39.3 to 48.0 uA over 20 samples at tt.
+     - Own row ``quiescent_current_mismatch``; stretch rows of the current over
+       temperature, in the datasheet.
+   * - RV21
+     - The wake slams the pass gate: 21 to 23 mA from VIN at ss, VOUT jumps to 0.6 V and
+       falls back.
+     - moderate
+     - xcvg returns to en, so EN's edge kicks vgn to M5's threshold before the bias is up,
+       xcw takes the step back from VOUT, and a slew boost on fb is open in a 3 us wake
+       window (doc/wake_dropout.rst). Inrush now 1.10 to 1.44 mA; the end of the controlled
+       ramp still overshoots by 13.8 to 46.2 mV, so the dip row is open.
+     - Own rows ``wake_inrush`` (met) and ``wake_dip`` (pending); ``wake_up``.
+   * - RV22
+     - A fresh clone's ``make sim`` fails, because it does not build the layout it simulates.
+     - serious
+     - The sim target depends on the layout, and CI runs ``make sim`` before ``make test``.
+     - .ci/run.
+   * - RV23
+     - The datasheet gives worst figures only.
+     - moderate
+     - scripts/datasheet_table.py writes minimum, typical and maximum with conditions, each
+       from a named run, with the spread over mismatch and the current over temperature.
+     - tests/test_datasheet_table.py; doc/datasheet.rst.
+   * - RV24
+     - The whole sign-off is about 10,000 CPU-seconds, the trim row alone 3,700.
+     - serious
+     - The trim row trims each of its 30 parts once and measures it at every supply,
+       temperature and load in three transients; the kick and load-step decks use KLU.
+     - The whole .ci/run time from its run folders (README).
+   * - RV25
+     - After dropout VOUT follows VIN back to 1.194 V at ss, -40 C.
+     - serious
+     - A detector on the folding node fa lifts vgp through a follower and pulls the pass
+       gate up once VOUT is 80 to 100 mV high. Peak now 1.003 V at worst (ss, zero load,
+       0 pF).
+     - Own row ``dropout_peak`` at every corner.
+
+The fixes traded against each other on the way, and the failure notes keep each trade: a
+load-following bias that also scaled the class-AB currents rang at 0.438 at ff, 10 mA
+(kick-load-following), a slew boost armed in regulation cost 2.6 degrees of zero-load margin
+(wake-inrush), and the VSS class-AB loop on a fixed reference costs 16.5 mV of undershoot at
+ss, 85 C, where the own row now reads 153.2 mV (load-step-low-tail, pending).
