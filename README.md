@@ -14,7 +14,10 @@ to the pass gate keep the stage's inner loop through the Miller capacitor off it
 The error amplifier runs at a low tail current at zero load, where a low gain-bandwidth holds
 the margin, and a small copy of the pass device's current raises its bias with the load. A
 small standing sink on VOUT that grows with temperature adds to the zero-load margin when hot
-(doc/failures, doc/composite_analysis.rst).
+(doc/failures, doc/composite_analysis.rst). At wake-up the enable edge kicks the amplifier's
+output to M5's threshold and a slew boost is open for a 3 us window, so VOUT ramps under the
+loop's control, and a detector on the amplifier's folding node brings the pass gate back when
+VIN returns from dropout (doc/wake_dropout.rst).
 
 ```
    VREF ──(10 kOhm bench source)──┐ INN
