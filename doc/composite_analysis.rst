@@ -468,7 +468,12 @@ The schematic columns are ``signoff sim signoff/sigma_rail.toml loop --corner CO
 temp=-40,85 --at vdd=1.08,1.32 --at iload=0 --at cload=1e-10 --schematic`` on each design, the
 extracted ones the phase_margin row's points (``signoff sim ... loop --corner CORNER``). The
 worst over mismatch is in the failure note zero-load-margin-mismatch: 49.5 degrees at ff,
-85 C, 1.32 V, lowest of 8 samples.
+85 C, 1.32 V, lowest of 8 samples. These columns are the design before the wake kick, the
+wake window, the dropout detector and the split class-AB references. On the design as it
+stands the same point reads 48.1 degrees nominal and 46.5 degrees on the worst of 8 samples
+(``signoff sim signoff/sigma_rail.toml loop --corner ff_1p32V_85C --at iload=0 --at
+cload=1e-10 --at vdd=1.32 --at temp=85 --samples 8``, extracted), so the margin over mismatch
+is 1.5 degrees.
 
 Levers and their cost in current
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -518,7 +523,8 @@ with temperature, and its current at 27 C is the price. M6 buys almost nothing a
 (gm6 enters as a square root, and more of M6's current raises its gds and lowers A_E), so its
 standing current is kept for the load step, where M6 lifts the gate after a release. Cm raises
 the margin at no current, but the wake-up's slew of Cm and the supply rejection pay for it, so
-it is left at 3.75 pF while the low tail already holds 49.5 degrees over mismatch.
+it is left at 3.75 pF while the low tail already holds 45 degrees over mismatch (46.5 degrees on
+the worst sample of the design as it stands).
 
 The gain-bandwidth is the cheap lever. Lowering gm1 raises the ratio in proportion, and the
 current it costs goes down rather than up. It was not used before because the load step, the

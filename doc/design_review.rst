@@ -351,3 +351,71 @@ load-following bias that also scaled the class-AB currents rang at 0.438 at ff, 
 (kick-load-following), a slew boost armed in regulation cost 2.6 degrees of zero-load margin
 (wake-inrush), and the VSS class-AB loop on a fixed reference costs 16.5 mV of undershoot at
 ss, 85 C, where the own row now reads 153.2 mV (load-step-low-tail, pending).
+
+Review of the load-following bias, the wake window and the dropout detector
+---------------------------------------------------------------------------
+
+The load-following amplifier bias, the split class-AB references, the wake kick and window
+and the dropout detector changed the loop's bias and compensation, so the design as it stands
+was read by a reviewer who saw only the specification, the changed netlists and benches, and
+the analysis (doc/composite_analysis.rst, doc/wake_dropout.rst). Figures are from the extracted
+core, nominal sample, code 16; the trial decks were sign-off run folders with their corner
+and temperature edited. None of the findings is mended yet; each stands in signoff/pending or
+in this table with its direction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV26
+     - Load regulation at ff, 85 C: VOUT falls by 7.4 mV from zero load to 10 mA at 1.32 V
+       and by 7.6 mV at 1.08 V (DC load sweep), against a 0.3 % budget; 2.76 mV at tt, 85 C.
+       vcn follows ib_ea, so XMNC2's drain-source voltage falls from 0.245 to 0.039 V at
+       10 mA and the DC gain at 10 mA drops to 46 dB. With xma3's drain moved to VIN the same
+       sweep gives 0.40 mV.
+     - moderate
+     - Not mended. Feed XMPB (vcn), and check XMNP (vcp), from the fixed ib_cpt copy as
+       XMPAB is, so that only the tail and the folding sources follow the load, and check the
+       cascodes' headroom at ff, 85 C, 10 mA.
+     - ``function_all`` (0.93 % at ff) and ``vout_trimmed``; open item
+       ``load-regulation-hot`` in signoff/pending.
+   * - RV27
+     - Line steps at zero load into 100 pF at ss, -40 C: VIN from 1.32 to 1.08 V in 100 ns
+       lifts VOUT by 107.8 mV, then the dropout detector fires and VOUT dips by 47 mV;
+       31.6 mV for a 1 us edge. With xcvg returned to VSS: 0.4 and 2.9 mV. At 10 mA the
+       return to en is not worse.
+     - moderate
+     - Not mended. Give the kick a bottom plate that is quiet after the wake (xcvg's plate
+       to VSS once the wake window closes), or bound line steps by a row.
+     - No row of the specification; open item ``line-transient`` in signoff/pending.
+   * - RV28
+     - The analysis gave the zero-load margin of an earlier version (50.6 degrees extracted,
+       49.5 over mismatch); the design as it stands reads 48.1 and 46.5 degrees.
+     - minor
+     - Corrected in the composite analysis.
+     - ``phase_margin_mismatch``.
+   * - RV29
+     - The pending list still held the kick ring of an earlier version (0.438).
+     - minor
+     - Removed; the row reads 0.187 at worst.
+     - ``kick_ring``.
+   * - RV30
+     - A 20 ns low pulse on EN at ss, -40 C, 1.08 V, 1 mA, 100 pF switches the regulator
+       off for about 0.2 us: VOUT falls to 0.186 V and then overshoots by 26 mV (2.9 %),
+       settling to 1 % in 0.73 us.
+     - minor
+     - Not mended. An EN deglitch, or the behaviour in the datasheet.
+     - No row; open item ``en-glitch`` in signoff/pending.
+
+The reviewer also ran, and found within the limits: the wake at ss, 1.08 V (2.23 us, 1.10 mA;
+the window's node wk crosses 0.6 V 4.0 us after EN, after the wake has ended, and is reset
+within about 10 ns by a disable), start-up with VIN ramped and EN tied high (1.90 us at ss, no
+latch), the loop at ff at 16 points (48.1 degrees or more), the disabled state at ff, 85 C at
+every code, the quiescent current over 20 samples at tt, and kicks at every load at ss and ff
+(no limit cycle of the load-following bias). It did not run supply rejection, the load step,
+the dropout bench, the wake at tt and ff, noise, the trim or the model.
