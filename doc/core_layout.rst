@@ -4,8 +4,9 @@ Core layout
 The core (error amplifier, composite power transistor and pass device) is drawn by one
 KLayout script from the kit's PCells. Every device size sits in one table at the top of the
 script, copied from the schematic, so a resized device is a one-line edit and the rows and
-routing follow. The cell measures 134.6 um x 224.6 um (30,244 um2), of which 22,194 um2 is
-MIM capacitance.
+routing follow. The cell measures 142.1 um x 230.2 um (32,718 um2 as the sign-off measures its bounding box),
+of which 23,446 um2 is MIM capacitance. The picture below is of an earlier version, before
+the wake window's devices and the larger output capacitor; it has not been drawn again.
 
 .. image:: core_layout.png
    :width: 400
@@ -89,19 +90,19 @@ only; wire resistance is not extracted.
    * - DRC
      - No violation in the kit's KLayout decks (main deck and maximal rule set)
    * - LVS
-     - 81 devices and 9 ports match (Magic extraction, netgen)
+     - Match (Magic extraction, netgen), in the CI run of commit 03c94c6
    * - Latch-up and wide-metal rules
      - The project's own rule script (``make rules``) finds no LU.b or wide-metal violation,
-       worst tie distance 12.18 um
+       worst tie distance 7.18 um
    * - Wiring capacitance
-     - 1711 fF in all
+     - Not read again for the design as it stands (1711 fF in all before the wake and
+       dropout devices were added)
    * - Planted fault
      - The pair unit wired to the wrong gate fails LVS (XM1 24 um, XM2 40 um)
 
 Undershoot and overshoot for 0 to 10 mA and back in 100 ns into 100 pF (limit 150 mV each),
-from ``signoff sim signoff/sigma_rail.toml load_step`` at the three corners on the extracted
-core, each corner at its own temperature, before the slew boost and the dropout recovery
-were added (Wake and recovery from dropout gives the step at ss, 85 C with them):
+from the CI run of commit 03c94c6 (``signoff run signoff/sigma_rail.toml``, load_step runs) at
+the three corners on the extracted core, each corner at its own temperature:
 
 .. list-table::
    :header-rows: 1
@@ -113,31 +114,31 @@ were added (Wake and recovery from dropout gives the step at ss, 85 C with them)
      - Overshoot (mV)
    * - tt, 27 C
      - 1.08 V
-     - 113.0
-     - 114.2
+     - 123.7
+     - 113.5
    * - tt, 27 C
      - 1.32 V
-     - 95.9
-     - 99.4
+     - 105.0
+     - 93.1
    * - ss, -40 C
      - 1.08 V
-     - 117.6
-     - 100.1
+     - 117.3
+     - 143.3
    * - ss, -40 C
      - 1.32 V
-     - 96.4
-     - 81.2
+     - 96.2
+     - 85.4
    * - ff, 85 C
      - 1.08 V
-     - 124.7
-     - 132.3
+     - 145.3
+     - 116.6
    * - ff, 85 C
      - 1.32 V
-     - 107.8
-     - 124.3
+     - 127.9
+     - 106.0
 
 Over -40, 27 and 85 C at every corner the worst case is slow devices at 85 C and 1.08 V,
-136.7 mV and 143.4 mV (the project's own rows ``load_undershoot_temps_*`` and
+153.2 mV (over the limit, pending) and 142.6 mV in the same run (the project's own rows ``load_undershoot_temps_*`` and
 ``load_overshoot_temps_*``, which add the two temperatures that the specification's rows
 leave out at each corner). The history of these figures is in the failure note on the load
 step missed on the extracted core.

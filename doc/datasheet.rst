@@ -187,8 +187,8 @@ the error amplifier's outputs catch up, and then follows the loop to 0.9 V. The 
 Area
 ----
 
-The core, drawn and extracted, is 134.6 by 224.6 um, 30,244 um2 (doc/core_layout.rst). The
-rest of the macro is not drawn. Its estimate is about 35,000 um2 (0.035 mm2), the core
+The core, drawn and extracted, is 142.1 by 230.2 um, 32,718 um2 (doc/core_layout.rst). The
+rest of the macro is not drawn. Its estimate is about 37,500 um2 (0.0375 mm2), the core
 and these:
 
 .. list-table::

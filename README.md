@@ -47,72 +47,71 @@ VIN returns from dropout (doc/wake_dropout.rst).
 
 ## Results
 
-The figures come from the CI run of commit 54d0b57 (`.ci/run` on a fresh clone, `signoff run
-signoff/sigma_rail.toml`, 1279 s on 8 cores), on the extracted core with the other blocks as
-schematics, at tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C with every point of each row's sweep
-and its mismatch samples. Each is the worst over the three corners. The model rows come from the
-Python model with its parameters from block runs in the same sign-off, the logic rows from
-Icarus and the OpenROAD flow. doc/datasheet.rst holds the whole table, generated from that
-run, with its plots. The core is drawn (134.6 um by 224.6 um, 30,244 um2, DRC clean, LVS
-matched, doc/core_layout.rst), and its own configuration passes.
+The figures come from the CI run of commit 03c94c6 (`.ci/run` on a fresh clone with an empty
+HOME, 23 minutes on 8 cores: `signoff run signoff/sigma_rail.toml` SIGNOFF OPEN with only
+pending rows failing, `signoff run signoff/core.toml` SIGNOFF PASS), on the extracted core with
+the other blocks as schematics, at tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C with every point
+of each row's sweep and its mismatch samples. Each is the worst over the three corners. The
+model rows come from the Python model with its parameters from block runs in the same sign-off,
+the logic rows from Icarus and the OpenROAD flow. doc/datasheet.rst holds the whole table with
+minimum, typical and maximum, generated from that run, with its plots. Later commits change
+documents only. The core is drawn (142.1 um by 230.2 um, 32,718 um2, DRC clean, LVS matched,
+doc/core_layout.rst), and its own configuration passes.
 
-| Row | Limit | Worst figure | Corner and point | Source |
-| --- | --- | --- | --- | --- |
-| vout_trimmed | 1.5 % | 0.32 % | tt, 85 C, 1.32 V, VREF 0.618 V, sample 1 | transistors, core extracted, other blocks schematic |
-| quiescent_current | 50 uA | 49.6 uA | tt | transistors, core extracted, other blocks schematic |
-| load_undershoot / load_overshoot | 150 mV | 124.7 / 132.3 mV | ff, 1.08 V | transistors, core extracted, other blocks schematic |
-| load step at the other two temperatures (own rows) | 150 mV | 136.7 / 143.4 mV | ss, 85 C, 1.08 V | transistors, core extracted, other blocks schematic |
-| load step with no load capacitor (own rows) | 150 mV | 161.6 / 162.6 mV, missed, pending | ss, 85 C, 1.08 V | transistors, core extracted, other blocks schematic |
-| phase_margin | 45 deg | 46.3 deg | ff, 0 mA, 100 pF, -40 C, 1.32 V | transistors, core extracted, other blocks schematic |
-| kick_ring (own row) | 0.23 | 0.189 | tt, 0 mA, 100 pF | transistors, core extracted, other blocks schematic |
-| wake_up | 3 us | 2.43 us | ss, 1.08 V | transistors, core extracted, other blocks schematic |
-| startup | 3 us | 2.59 us | ss | transistors, core extracted, other blocks schematic |
-| psrr | -25 dB | -36.0 dB | ss, 100 pF, 85 C, 1.08 V | transistors, core extracted, other blocks schematic |
-| model_yield | 99 % | 100 % of 2000 modelled parts | every corner | model, parameters from block runs (core extracted, ladder schematic) |
-| model_curve | 1.5 mV | 0.0028 mV | tt | model, parameters from block runs (core extracted, ladder schematic) |
-| function_typ / function_all | 2 % | 0.11 % at tt, 0.35 % over all | ss, 100 pF | transistors, core extracted, other blocks schematic |
-| trim_monotonic | 0.001 mV | 2.89 mV | ss | transistors, core extracted, other blocks schematic |
-| trim_range_low / high | 0.855 / 0.945 V | 0.852 / 0.948 V | ff / ss | transistors, core extracted, other blocks schematic |
-| disabled_gate / disabled_pulldown | 10 mV / 1 uA | 0.05 mV / 0.026 uA | ff | transistors, core extracted, other blocks schematic |
-| disabled_current (stretch) | 2 uA | 0.53 uA | ff | transistors, core extracted, other blocks schematic |
-| output_noise (stretch) | 60 uV | 37.2 uV, an estimate from .noise | ss, 10 mA | transistors, core extracted, other blocks schematic |
-| logic_bench / logic_reset | 0 / 0 | 0 failures / 0 unknown outputs | Icarus | Icarus, RTL and gate netlist |
-| flow_routing | 0 | 0 violations | OpenROAD | OpenROAD flow, routed |
-| setup and hold slack, slow and fast, 5 % derate | 0 ns | 4.31 ns worst (hold, fast) | OpenROAD and OpenSTA | OpenROAD flow, routed |
-
-Four planted faults stand in the configurations and are caught in the same run: two ladder
-taps swapped (trim_monotonic), one trim unit drawn twice as long (model_curve), the decoder
-comparing four bits of the code (logic_bench), and one unit of the input pair drawn with its gate on
-the other input in the core's layout (LVS, in signoff/core.toml).
-
-### Margin over mismatch and quiescent current
-
-The figures of the table above predate the load-following amplifier bias. On this design, with
-the core extracted and the other blocks as schematics (``signoff sim`` of each bench and corner,
-outside CI):
-
-| Figure | Limit | Value | Run |
+| Row | Limit | Worst figure | Corner and point |
 | --- | --- | --- | --- |
-| phase margin at zero load into 100 pF, lowest of 8 samples | 45 deg | 49.5 deg (ff, 85 C, 1.32 V); 54.1 deg nominal at ff, -40 C, 1.32 V, which was 46.3 | loop, each corner, -40 and 85 C, 1.08 and 1.32 V, 8 samples |
-| phase margin, every load and capacitor | 45 deg | 50.6 deg (ff, 85 C, 1.32 V, zero load, 100 pF) | loop, each corner |
-| quiescent current at tt, 20 samples | 50 uA | 43.4 uA nominal, 38.3 to 48.8 uA | iq, tt, 20 samples |
-| quiescent current, nominal, -40 / 27 / 85 C | | ss 22.4 / 30.0 / 39.5, tt 32.3 / 43.4 / 57.2, ff 47.1 / 62.0 / 81.0 uA | iq, each corner |
-| load step into 100 pF, worst over -40 to 85 C | 150 mV | 144.0 / 106.5 mV (ss, 85 C, 1.08 V), which were 136.7 / 143.4 mV | load_step, each corner |
-| load step into 0 pF at 85 C | 150 mV | 171.5 mV under, missed, pending (ss, 1.08 V); 120.5 mV over, met | load_step, each corner |
-| kick ring at zero load | 0.23 | 0.158 (ff, 100 pF); 0.132 at tt, which was 0.189 | kick, each corner, zero load |
-| kick ring at 0.1, 1 and 10 mA | 0.23 | 0.438, missed, pending (ff, 10 mA, 100 pF); 0.240 at ss, 1 mA, 0 pF | kick, each corner |
-| wake-up / start-up | 3 us | 1.73 / 1.93 us (ss, 1.08 V), which were 2.43 / 2.59 us | wake and startup, each corner |
-| supply rejection at 100 kHz, 10 mA | -25 dB | -32.0 dB (ss, 85 C, 1.08 V), which was -36.0 dB | psrr, ss |
+| vout_trimmed, 30 parts each trimmed once | 1.5 % | 1.31 % | ff, VREF 0.582 V, sample 4, 1.32 V, 85 C, 10 mA |
+| quiescent_current | 50 uA | 43.2 uA | tt |
+| quiescent current, 20 mismatch samples (own row) | 50 uA | 48.0 uA (39.3 to 48.0) | tt, sample 6 |
+| load_undershoot / load_overshoot | 150 mV | 145.3 / 143.3 mV | ff, 1.08 V / ss, 1.08 V |
+| load step at the other two temperatures (own rows) | 150 mV | 153.2 mV under, missed, pending; 142.6 mV over | ss, 85 C, 1.08 V |
+| load step with no load capacitor (own rows) | 150 mV | 161.1 / 162.3 mV, missed, pending | ss, 85 C, 1.08 V |
+| phase_margin | 45 deg | 48.1 deg | ff, 0 mA, 100 pF, 85 C, 1.32 V |
+| phase margin, 8 mismatch samples at zero load into 100 pF (own row) | 45 deg | 46.5 deg | ff, 85 C, 1.32 V, sample 8 |
+| kick_ring (own row) | 0.23 | 0.187 | ff, 0 mA, 100 pF |
+| wake_up | 3 us | 2.23 us | ss, 1.08 V |
+| wake inrush / dip (own rows) | 10 mA / 9 mV | 1.44 mA / 46.2 mV, dip missed, pending | ff, 1.32 V |
+| recovery from dropout, VOUT peak (own row) | 1.05 V | 1.003 V | ss, 1.32 V, zero load, 0 pF |
+| startup | 3 us | 1.90 us | ss |
+| psrr | -25 dB | -33.2 dB | ss, 100 pF, 85 C, 1.08 V |
+| model_yield | 99 % | 100 % of 2000 modelled parts | every corner |
+| model_curve | 1.5 mV | 0.0033 mV | tt |
+| function_typ / function_all | 2 % | 0.07 % at tt, 0.93 % over all | ff, 0 pF |
+| trim_monotonic | 0.001 mV | 2.90 mV | ss |
+| trim_range_low / high | 0.855 / 0.945 V | 0.851 / 0.948 V | tt / ss |
+| disabled_gate / disabled_pulldown | 10 mV / 1 uA | 0.05 mV / 0.026 uA | ff |
+| disabled_current (stretch) | 2 uA | 0.58 uA | ff |
+| output_noise (stretch) | 60 uV | 50.0 uV, an estimate from .noise | ff, 10 mA |
+| quiescent current over temperature (stretch, own rows) | 50 uA | 56.8 uA at tt, 85 C; 79.4 uA at ff, 85 C | each corner at -40, 27 and 85 C |
+| logic_bench / logic_reset | 0 / 0 | 0 failures / 0 unknown outputs | Icarus, RTL and gate netlist |
+| flow_routing | 0 | 0 violations | OpenROAD flow, routed |
+| setup and hold slack, slow and fast, 5 % derate | 0 ns | 4.31 ns worst (hold, fast) | OpenROAD and OpenSTA |
 
-The load kick at zero load into 100 pF with slow devices and fast passives at 1.08 V and
--40 C, 0.247 against 0.23 before, rings at 0.118 on this design (extracted core, the sign-off
-kick deck of the ss corner with the passive libraries switched, run once outside CI).
+Every figure but the model and logic rows is from the transistors with the core extracted and
+the other blocks as schematics. Four planted faults stand in the configurations and are caught
+in the same run: two ladder taps swapped (trim_monotonic), one trim unit drawn twice as long
+(model_curve), the decoder comparing four bits of the code (logic_bench), and one unit of the
+input pair drawn with its gate on the other input in the core's layout (LVS, in
+signoff/core.toml).
 
-Still open in the design: the kick ring at 1 and 10 mA, which the load-following bias raised
-by scaling the class-AB currents with the load (doc/failures/kick-load-following.rst), and the
-undershoot of the load step with no load capacitor at 85 C (the rows above,
-doc/failures/load-step-0pf.rst). The 3.3 V variant is not started. All of these stand in
-signoff/pending.
+The worst trimmed error, 1.31 %, comes mostly from load regulation at ff, 85 C, where VOUT
+falls by 7.4 to 8.7 mV from zero load to 10 mA (design review RV26, open). The load kick at
+zero load into 100 pF with slow devices and fast passives at 1.08 V and -40 C, which rang at
+0.247 before the load-following bias, rings at 0.132 (the CI run's kick deck of the ss corner at
+that point with the bcs resistor, capacitor and bipolar libraries, extracted core, run once
+outside CI).
+
+CI time on 2 cores, from the run folders of that CI run (each run's first and last file time,
+summed and halved, with the serial parts added): the sign-off's runs sum to 8,845 s (loop
+2,979, trim 1,606, kick 1,057, load step 728, iq 625, disabled 409, dropout 304, trim sweep
+225, function 189, model 169, psrr 145, start-up 142, wake 125, noise 79, flow 63), so about
+74 minutes on 2 cores, and the planted faults (155 s on 8 cores), the core's configuration
+(45 s), `make sim` and the build add about 5 minutes, about 79 minutes in all. The runs were
+timed on a loaded machine of 8 cores, so the per-run times are if anything high.
+
+Still open in the design, each in signoff/pending: the load step at ss, 85 C into 100 pF and
+into 0 pF, the end of the wake ramp (dip), load regulation at ff, 85 C, line steps through
+the wake kick's capacitor, a glitch on EN, and the crossings. The 3.3 V variant is not started.
 
 ## Use
 
