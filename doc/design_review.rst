@@ -381,7 +381,8 @@ in this table with its direction.
      - moderate
      - Not mended. Feed XMPB (vcn), and check XMNP (vcp), from the fixed ib_cpt copy as
        XMPAB is, so that only the tail and the folding sources follow the load, and check the
-       cascodes' headroom at ff, 85 C, 10 mA.
+       cascodes' headroom at ff, 85 C, 10 mA. XMPB alone on ib_cpt, tried once on the
+       schematic there (function bench, 0 pF), made it worse: 12.1 mV.
      - ``function_all`` (0.93 % at ff) and ``vout_trimmed``; open item
        ``load-regulation-hot`` in signoff/pending.
    * - RV27
