@@ -30,7 +30,7 @@ xms3 VOUT ns VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1            ; about 2.4 uA at
 * compensation
 xcvg vgn en cap_cmim w=38u l=38u                               ; 2.17 pF to en, an AC ground once enabled; holds vgn's share of a VOUT swing through Cm near 0.6, which with xcg ends the inner loop's limit cycle
 xcg VOUT gate cap_cmim w=10u l=10u                             ; 0.15 pF local feedback around MP: damps the inner loop at 1 mA and 0 pF, so xcvg can be smaller and the load step faster
-xcm VOUT vgn cap_cmim w=50u l=50u                              ; 3.75 pF Miller: GBW 0.6 to 1.3 MHz at zero load, 2 to 8 MHz at 10 mA, where the amplifier's bias has grown
+xcm VOUT vgn cap_cmim w=50u l=50u                              ; 3.75 pF Miller: GBW 0.6 to 1.3 MHz at zero load, 2 to 12 MHz at 10 mA, where the amplifier's bias has grown
 
 * load-following amplifier bias
 * A small copy of MP's current adds to the error amplifier's reference sink, so the tail and

@@ -70,11 +70,13 @@ XMDP2 vbp vbp q2 VIN sg13_lv_pmos w=16u l=0.3u ng=4       $ second gate drop of 
 XMDP1 q2 q2 VIN VIN sg13_lv_pmos w=6u l=0.5u              $ M7's length; 1.5 times a finger of M7 sets M7 at 1.5 uA with the output branch at 0.5 uA
 XMDPX vbp en VIN VIN sg13_lv_pmos w=0.5u l=0.13u
 
-* slew boost, off in regulation
+* slew boost in a wake window, and dropout recovery
 * A folding node falls only when the input pair is overdriven: fb when VOUT is far low
 * (wake, load step up, dropout), fa when it is far high (return from dropout, load
 * release). Its detector then acts in the direction of the overdrive. In regulation both
-* folding nodes sit about 0.1 V below VIN, so the detectors draw nothing.
+* folding nodes sit about 0.1 V below VIN, where the detectors still leak about 150 nA at
+* ff, 85 C, enough to cost zero-load margin, so the fb boost is supplied only while wk is low,
+* about 3 us from enable.
 XMFAX fa en VIN VIN sg13_lv_pmos w=0.5u l=0.13u           $ both folding nodes at VIN while disabled, so that
 XMFBX fb en VIN VIN sg13_lv_pmos w=0.5u l=0.13u           $ no detector fires while the bias comes up
 XMWS  ps wk VIN VIN sg13_lv_pmos w=2u l=0.13u             $ wake window: opens the boost's supply until wk rises
