@@ -2,6 +2,7 @@
 .include spice/sigma_rail.sp
 .include benches/include/sources.sp
 .include benches/include/code16.sp
+.include benches/include/nodeset_on.sp
 .param vref=0.6 iload=1e-3 cload=0 kick=20u
 
 ven en_src 0 {vdd}

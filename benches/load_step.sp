@@ -2,6 +2,7 @@
 .include spice/sigma_rail.sp
 .include benches/include/sources.sp
 .include benches/include/code16.sp
+.include benches/include/nodeset_on.sp
 .param vref=0.6 cload=100p
 
 ven en_src 0 {vdd}
@@ -12,7 +13,7 @@ cl vout 0 {cload + 1f}
 
 * KLU gave the figures of the default solver on this deck, in 55 to 95 % of its time (ss, one point)
 .options method=gear reltol=1e-4 klu
-.save v(vout)
+.save v(vout) v(vin) v(xdut.xcore.sa)
 .tran 5n 10u
 
 .control
@@ -39,6 +40,15 @@ let settled_p2p_mv = 1000 * max(max(before_up_max - before_up_min, before_down_m
 meas tran low_after min v(vout) from=5u to=10u
 let release_dip_mv = 1000 * (before_up - low_after)
 print undershoot_mv overshoot_mv settled_p2p_mv release_dip_mv
+
+* The dropout detector's devices take their supply from sa, which its comparator
+* holds at VSS in regulation. The figure is VIN less sa, settled at zero load and
+* at 10 mA, so a detector that fires in regulation reads near zero.
+meas tran sa_idle max v(xdut.xcore.sa) from=0.5u to=1u
+meas tran sa_load max v(xdut.xcore.sa) from=4u to=5u
+meas tran supply avg v(vin) from=0.5u to=1u
+let detector_idle_mv = 1000 * (supply - max(sa_idle, sa_load))
+print detector_idle_mv
 
 * the waveform for the datasheet, in this run's folder
 wrdata load_step_vout.txt v(vout)

@@ -51,7 +51,7 @@ DEVICES = {
     "XMDP1": ("pmos", 6, 0.5, 1, "q2", "q2", "VIN"),
     "XMDPX": ("pmos", 0.5, 0.13, 1, "vbp", "en", "VIN"),
     "XMGN": ("nmos", 1, 0.13, 1, "vgn", "enb", "VSS"),
-    "XMGP": ("pmos", 1, 0.13, 1, "vgp", "en", "VIN"),
+    "XMGP": ("pmos", 2, 0.13, 1, "vgp", "eg", "VIN"),
     # wake boost and dropout recovery
     "XMFAX": ("pmos", 0.5, 0.13, 1, "fa", "en", "VIN"),
     "XMFBX": ("pmos", 0.5, 0.13, 1, "fb", "en", "VIN"),
@@ -63,9 +63,34 @@ DEVICES = {
     "XMSB2": ("nmos", 1, 1, 1, "sb", "sb", "VSS"),
     "XMSB3": ("nmos", 3, 1, 3, "vgn", "sb", "VSS"),
     "XMSK1": ("pmos", 0.5, 0.5, 1, "vgp", "fb", "pb"),
-    "XMSA1": ("pmos", 2, 0.3, 1, "pa", "fa", "VIN"),
+    "XMSA1": ("pmos", 2, 0.3, 1, "pa", "fa", "sa"),
     "XMSA2": ("nmos", 2, 0.3, 1, "pa", "en", "vgp"),
     "XMGA": ("pmos", 1, 0.13, 1, "gate", "fa", "VIN"),
+    # detector supply switched by the cascode-current comparator
+    "XMYD": ("nmos", 4, 2, 1, "dy", "y", "VSS"),
+    "XMYR": ("pmos", 0.5, 0.3, 1, "dy", "fa", "VIN"),
+    "XMYX": ("nmos", 0.5, 0.13, 1, "dy", "enb", "VSS"),
+    "XMYP": ("pmos", 0.5, 0.13, 1, "dyn", "dy", "VIN"),
+    "XMYN": ("nmos", 0.5, 0.13, 1, "dyn", "dy", "VSS"),
+    "XMSS": ("pmos", 2, 0.13, 1, "sa", "dyn", "VIN"),
+    "XMSK": ("nmos", 0.5, 0.13, 1, "sa", "dyn", "VSS"),
+    "XMSAX": ("nmos", 0.5, 0.13, 1, "pa", "enb", "VSS"),
+    # wake kick by charge sharing, and the delayed release of vgp
+    "XMKC": ("pmos", 0.5, 0.13, 1, "kv", "en", "VIN"),
+    "XMKS": ("nmos", 2, 0.13, 1, "kv", "wkb", "km"),
+    "XMKN": ("nmos", 1, 0.13, 1, "km", "en", "vgn"),
+    "XMWIP": ("pmos", 0.5, 2, 1, "wkb", "wk", "VIN"),
+    "XMWIN": ("nmos", 0.5, 2, 1, "wkb", "wk", "VSS"),
+    "XMEDP": ("pmos", 0.5, 0.13, 1, "enbd", "en", "VIN"),
+    "XMEDN": ("nmos", 0.5, 10, 1, "enbd", "en", "VSS"),
+    "XMEIP": ("pmos", 1, 0.13, 1, "ed", "enbd", "VIN"),
+    "XMEIN": ("nmos", 0.5, 0.13, 1, "ed", "enbd", "VSS"),
+    "XMEBP": ("pmos", 0.5, 0.13, 1, "edb", "ed", "VIN"),
+    "XMEBN": ("nmos", 0.5, 0.13, 1, "edb", "ed", "VSS"),
+    "XMEGP": ("pmos", 0.5, 2, 1, "eg", "edb", "VIN"),
+    "XMEGN": ("nmos", 0.5, 0.13, 1, "eg", "edb", "VSS"),
+    "XMKG1": ("nmos", 0.5, 0.5, 1, "vgp", "en", "kg"),
+    "XMKG2": ("nmos", 0.5, 0.5, 1, "kg", "edb", "VSS"),
     "xmib": ("pmos", 1, 2, 1, "ib_cpt", "ib_cpt", "VIN"),
     "xmb1": ("pmos", 3, 2, 3, "n2", "ib_cpt", "VIN"),
     "xm5": ("nmos", 1.5, 2, 2, "n2", "vgn", "VSS"),
@@ -92,29 +117,34 @@ DEVICES = {
 CAPS = {
     "xcout": (134, 134, "VOUT", "VSS", 4),
     "xcm": (50, 50, "VOUT", "vgn", 1),
-    "xcvg": (38, 38, "vgn", "en", 1),
+    "xcvg": (38, 38, "vgn", "VSS", 1),
     "xcg": (10, 10, "VOUT", "gate", 1),
     "xcgp": (25, 25, "vgp", "vgn", 1),
+    "xcx": (25, 25, "VOUT", "vgp", 1),
     # wake kick and wake window
     "xcw": (25, 25, "VOUT", "enb", 1),
     "xcwk": (14, 14, "wk", "VSS", 1),
+    "xck": (46, 46, "kv", "VSS", 1),
+    "xced": (20, 20, "enbd", "VSS", 1),
 }
 
-LABELS = ["VIN", "VSS", "inp", "inn", "VOUT", "ib_ea", "ib_cpt", "en", "enb", "vgn", "vgp", "gate"]
+LABELS = ["VIN", "VSS", "inp", "inn", "VOUT", "ib_ea", "ib_cpt", "en", "enb", "vgn", "vgp", "gate", "sa"]
 WIDE = {"VIN": 2.0, "VSS": 1.0, "VOUT": 2.0}
 
 # Input pair: units of a quarter of XM1 (A) and XM2 (B) in common centroid, a dummy at each end
 PAIR = "ABBAABBA"
 UNIT = {"A": "XM1/4", "B": "XM2/4"}
 ROWS = [
-    ("nmos", ["dummy", *(UNIT[unit] for unit in PAIR), "dummy", "XMT", "XMNM1", "XMNM2", "XMNC2", "XMNR", "XMNP"]),
+    ("nmos", ["dummy", *(UNIT[unit] for unit in PAIR), "dummy", "XMT", "XMNM1", "XMNM2", "XMNC2", "XMNR", "XMNP", "XMKN", "XMKS"]),
     ("nmos", ["XMNB1", "XMNB2", "XMNB3", "XMNB4", "XMNB5", "XMNB6", "XMNBX", "XMNAB", "XMDN2", "XMDNX", "XMDN1", "xm5",
               "XMFN", "XMGN", "XMNRX", "xm8", "xm9", "xsd4", "xms2", "xsd5", "xms3", "xma2", "xma3", "xrz",
-              "XMWR", "XMSB2", "XMSB3", "XMSA2"]),
+              "XMSB2", "XMSB3", "XMSA2", "XMSAX", "XMKG1", "XMKG2"]),
     ("pmos", ["XMPR", "XMPT1", "XMPT2", "XMPN", "XMPC1", "XMPC2", "XMPB", "XMPAB", "XMPP1", "XMPP2",
               "XMDP2", "XMFP", "XMGP", "XMPRX", "XMPPX", "XMDPX", "XMDP1", "xm7", "xms1", "xmib", "xmb1", "xm6", "xsd1", "xsd2", "xsd3", "xma1",
               "XMFAX", "XMFBX", "XMWS", "XMWT", "XMSB0", "XMSB1", "XMSK1", "XMSA1", "XMGA"]),
-    ("pmos", ["xmp"]),
+    ("pmos", ["xmp", "XMYR", "XMYP", "XMSS", "XMKC", "XMWIP", "XMEDP", "XMEIP", "XMEBP", "XMEGP"]),
+    # the detector's comparator and the wake's delays, on top, away from the loop's nets
+    ("nmos", ["XMYD", "XMYX", "XMYN", "XMSK", "XMWR", "XMWIN", "XMEDN", "XMEIN", "XMEBN", "XMEGN"]),
 ]
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Via1": (19, 0),
@@ -351,7 +381,7 @@ def to_spine(net, x, y):
 w, l, top_net, bottom_net, units = CAPS["xcout"]
 side, gap = w / 2, 2.0
 x0, y0 = -1.0, -1.0
-assert units == 4 and top_of_rows < y0 + 2 * side + gap
+assert units == 4
 assert max(spine_x[top_net], spine_x[bottom_net]) < x0 + 2 * side + gap - 1.5
 for col in range(2):
     for row in range(2):
@@ -370,8 +400,10 @@ box("TopVia1", xv - 0.21, array_top + 1.59, xv + 0.21, array_top + 2.01)
 via("Metal4", "Metal5", xv, array_top + 1.8)
 spine_span[top_net].append(array_top + 1.8)
 
-# a cap that would reach the spines starts a new row
-x, ycap, row_top = x0, array_top + 4.0, array_top + 4.0
+# a cap that would reach the spines starts a new row; the rows of the kick and the detector's
+# comparator reach above xcout, so the caps start above whichever is higher
+x = x0
+ycap = row_top = max(array_top, top_of_rows) + 4.0
 for index, name in enumerate(sorted((name for name in CAPS if name != "xcout"), key=lambda name: CAPS[name][1])):
     w, l, top_net, bottom_net, _ = CAPS[name]
     if x + w + 1.0 > min(spine_x.values()) - 1.0:

@@ -28,7 +28,8 @@ xms2 ns ns VSS VSS sg13_lv_nmos w=1u l=2u ng=1                 ; long L, low thr
 xms3 VOUT ns VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1            ; about 2.4 uA at tt 27 C; the low zero-load gain-bandwidth leaves it only the hot margin
 
 * compensation
-xcvg vgn en cap_cmim w=38u l=38u                               ; 2.17 pF to en, an AC ground once enabled; holds vgn's share of a VOUT swing through Cm near 0.6, which with xcg ends the inner loop's limit cycle
+xcvg vgn VSS cap_cmim w=38u l=38u                              ; 2.17 pF; holds vgn's share of a VOUT swing through Cm near 0.6, which with xcg ends the inner loop's limit cycle
+xcx VOUT vgp cap_cmim w=25u l=25u                              ; 0.94 pF: a fall of VOUT pulls vgp down at once, so M7 and M9 pull the gate down in the first tens of ns of a load step
 xcg VOUT gate cap_cmim w=10u l=10u                             ; 0.15 pF local feedback around MP: damps the inner loop at 1 mA and 0 pF, so xcvg can be smaller and the load step faster
 xcm VOUT vgn cap_cmim w=50u l=50u                              ; 3.75 pF Miller: GBW 0.6 to 1.3 MHz at zero load, 2 to 12 MHz at 10 mA, where the amplifier's bias has grown
 

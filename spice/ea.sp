@@ -1,5 +1,5 @@
 * ea: folded-cascode error amplifier with class-AB output control
-.subckt ea VIN VSS inp inn vgn vgp ib_ea en enb gate ib_cpt
+.subckt ea VIN VSS inp inn vgn vgp ib_ea en enb gate ib_cpt sa
 
 * pmos reference, 1 uA from the bias block
 XMPR  ib_ea ib_ea VIN VIN sg13_lv_pmos w=8u l=1u ng=2     $ two 0.5 uA units, wide for low saturation voltages
@@ -89,15 +89,55 @@ XMSB2 sb sb VSS VSS sg13_lv_nmos w=1u l=1u
 XMSB3 vgn sb VSS VSS sg13_lv_nmos w=3u l=1u ng=3          $ 3 uA more sink on vgn
 XMSK1 vgp fb pb VIN sg13_lv_pmos w=0.5u l=0.5u            $ 1 uA back into vgp, so the class-AB pair stays apart while fb is down
 
-* After dropout vgn and vgp sit at VSS and VOUT follows VIN. The fa detector lifts vgp
-* through a follower from en, which lets go about a threshold below VIN, near vgp's level
-* in regulation, so a load release leaves no charge behind on vgp; XMGA pulls the pass
-* gate up directly while fa is down.
-XMSA1 pa fa VIN VIN sg13_lv_pmos w=2u l=0.3u              $ fa detector
+* After dropout vgn and vgp sit at VSS and VOUT follows VIN. The fa detector lifts vgp through
+* a follower from en, which lets go about a threshold below VIN, near vgp's level in regulation,
+* and XMGA pulls the pass gate up while fa is down. In regulation fa can sit 0.3 V below VIN
+* (ff, 85 C, 10 mA). A current into vgp there is an offset at the amplifier's output, so the
+* lift's supply sa is switched by a comparator. Once VOUT is far high the input pair takes
+* nearly all of fa's folding current, the current down the fa cascode into the mirror diode y
+* collapses, and XMYD lets XMYR, itself driven by fa, pull dy up. In regulation XMYD sinks
+* several times what XMYR can give, so dy and sa stay at VSS. XMGA is not switched: the
+* comparator's delay on the extracted core cost 8 to 24 mV of load-release overshoot, and its
+* current into the gate in regulation (about 1 uA at ff, 85 C, 10 mA) moves VOUT by 0.03 mV.
+XMYD  dy y VSS VSS sg13_lv_nmos w=4u l=2u                 $ half of XMNM1, about 0.25 uA in regulation at zero load
+XMYR  dy fa VIN VIN sg13_lv_pmos w=0.5u l=0.3u            $ a quarter of XMSA1: strong once fa falls, weak in regulation
+XMYX  dy enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u          $ off while disabled
+XMYP  dyn dy VIN VIN sg13_lv_pmos w=0.5u l=0.13u
+XMYN  dyn dy VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMSS  sa dyn VIN VIN sg13_lv_pmos w=2u l=0.13u            $ supply of the vgp lift
+XMSK  sa dyn VSS VSS sg13_lv_nmos w=0.5u l=0.13u          $ holds the unpowered supply at VSS
+XMSA1 pa fa sa VIN sg13_lv_pmos w=2u l=0.3u               $ fa detector
 XMSA2 pa en vgp VSS sg13_lv_nmos w=2u l=0.3u              $ follower, stops near VIN - 0.6 V
+XMSAX pa enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u          $ no floating node while disabled
 XMGA  gate fa VIN VIN sg13_lv_pmos w=1u l=0.13u           $ 1 um: wider lets VOUT rise higher after dropout (2 and 4 um tried)
+
+* wake kick
+* xck is charged to VIN while disabled and shares its charge with vgn when EN rises, which
+* lifts vgn to about M5's threshold before the bias is up. It stays on vgn through the wake
+* window and is let go when wk rises, so no loop node sees a VIN-level plate in regulation.
+XMKC  kv en VIN VIN sg13_lv_pmos w=0.5u l=0.13u           $ precharge while disabled
+XMKS  kv wkb km VSS sg13_lv_nmos w=2u l=0.13u             $ open in the wake window only
+XMKN  km en vgn VSS sg13_lv_nmos w=1u l=0.13u             $ blocks the precharge path while disabled
+xck   kv VSS cap_cmim w=46u l=46u                          $ 3.2 pF, vgn near 0.38 V at 1.08 V and 0.46 V at 1.32 V
+XMWIP wkb wk VIN VIN sg13_lv_pmos w=0.5u l=2u             $ long L, wk ramps slowly through the threshold
+XMWIN wkb wk VSS VSS sg13_lv_nmos w=0.5u l=2u
+
+* vgp is held at VIN until the kick has settled, about 0.1 us at ff and 0.4 us at ss. vgn's
+* rise reaches vgp through xcgp, and XMGP could only take that charge with vgp above VIN, so a
+* sink holds vgp a little below VIN meanwhile. The sink lets go first, then XMGP.
+XMEDP enbd en VIN VIN sg13_lv_pmos w=0.5u l=0.13u
+XMEDN enbd en VSS VSS sg13_lv_nmos w=0.5u l=10u           $ slow fall into xced
+xced  enbd VSS cap_cmim w=20u l=20u                        $ 0.6 pF
+XMEIP ed enbd VIN VIN sg13_lv_pmos w=1u l=0.13u
+XMEIN ed enbd VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMEBP edb ed VIN VIN sg13_lv_pmos w=0.5u l=0.13u
+XMEBN edb ed VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMEGP eg edb VIN VIN sg13_lv_pmos w=0.5u l=2u             $ slow rise, XMGP lets go a few ns after the sink
+XMEGN eg edb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMKG1 vgp en kg VSS sg13_lv_nmos w=0.5u l=0.5u            $ about 20 uA against XMGP at ss
+XMKG2 kg edb VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 
 * disabled outputs
 XMGN  vgn enb VSS VSS sg13_lv_nmos w=1u l=0.13u           $ vgn to VSS
-XMGP  vgp en VIN VIN sg13_lv_pmos w=1u l=0.13u            $ vgp to VIN
+XMGP  vgp eg VIN VIN sg13_lv_pmos w=2u l=0.13u           $ vgp to VIN, released once the kick has settled
 .ends ea

@@ -12,7 +12,7 @@ ven en 0 {vdd*enable}
 venb enb 0 {vdd*(1-enable)}
 
 * amplifier, VREF on inn
-xea vin_ea 0 inp inn vgn vgp ib_ea en enb vin_ea ib_cpt ea
+xea vin_ea 0 inp inn vgn vgp ib_ea en enb vin_ea ib_cpt sa ea
 vinn inn 0 {vref}
 
 * M5 and M7 of the composite stage as loads, Miller capacitor

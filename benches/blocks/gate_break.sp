@@ -10,7 +10,7 @@ ren en_src en 1k
 
 xenable vin 0 en ena enb enable
 xbias vin 0 ena enb ib_ea ib_cpt bias
-xea vin 0 vfb vref vgn vgp ib_ea ena enb gate_drv ib_cpt ea
+xea vin 0 vfb vref vgn vgp ib_ea ena enb gate_drv ib_cpt sa ea
 xcpt vin 0 vgn vgp gate_drv vout ib_cpt ib_ea ena enb cpt
 xpass vin 0 gate vout pass
 xdecoder vin 0 ena trim4 trim3 trim2 trim1 trim0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15 sel_n16 sel_n17 sel_n18 sel_n19 sel_n20 sel_n21 sel_n22 sel_n23 sel_n24 sel_n25 sel_n26 sel_n27 sel_n28 sel_n29 sel_n30 sel_n31 trim_decoder
