@@ -18,7 +18,7 @@ spice/trim_decoder.sp: rtl/trim_decoder.sv scripts/decoder_netlist.py
 spice/ladder.sp: scripts/ladder_netlist.py
 	$(PYTHON) scripts/ladder_netlist.py
 
-spice/sigma_rail.sp benches/include/sigma_rail_open.sp benches/include/sigma_rail_sense.sp &: scripts/top_netlist.py
+spice/sigma_rail.sp benches/include/sigma_rail_open.sp &: scripts/top_netlist.py
 	$(PYTHON) scripts/top_netlist.py
 
 # the drawn core and our own check of two layout rules on it

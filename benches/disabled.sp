@@ -1,5 +1,5 @@
 * sigma-rail disabled: supply current, pass gate and VOUT pull-down at every code
-.include benches/include/sigma_rail_sense.sp
+.include spice/sigma_rail.sp
 .param vref=0.6 rforce=1e15
 
 vin vin 0 {vdd}
@@ -20,10 +20,9 @@ rt2 t2_src trim2 1k
 rt1 t1_src trim1 1k
 rt0 t0_src trim0 1k
 
-xdut vin 0 vref en trim4 trim3 trim2 trim1 trim0 vout vout_ladder sigma_rail_sense
-vsense vout vout_ladder 0
+xdut vin 0 vref en trim4 trim3 trim2 trim1 trim0 vout sigma_rail
 
-* VOUT open, or forced to 0.9 V to draw every pull-down path
+* VOUT open, or forced to 0.9 V through vforce, which then carries the whole pin current
 vforce vout_force 0 0.9
 rforce vout_force vout {rforce}
 
@@ -47,7 +46,7 @@ while code lt 32
   let code = code + 1
 end
 
-* VOUT forced to 0.9 V: current into every pull-down path
+* VOUT forced to 0.9 V: current into the VOUT pin, every device on it counted
 alterparam rforce = 1
 reset
 tran 10n 13.2u
@@ -55,12 +54,15 @@ let code = 0
 while code lt 32
   let t1 = 0.6u + 0.4u * code
   let t2 = t1 + 0.2u
-  meas tran ipull avg i(vsense) from=$&t1 to=$&t2
-  let pull[code] = 1e6 * ipull
+  meas tran ipull avg i(vforce) from=$&t1 to=$&t2
+  let pull[code] = -1e6 * ipull
   let code = code + 1
 end
 let idis_ua = vecmax(idis)
 let gate_below_vin_mv = vecmax(gate)
+
+* The pin current is signed. Where the pass device's leakage from VIN outgrows every
+* pull-down (tt and ff), it flows out of the pin and reads negative.
 let pulldown_ua = vecmax(pull)
 print idis_ua gate_below_vin_mv pulldown_ua
 .endc

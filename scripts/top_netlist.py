@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the top level, spice/sigma_rail.sp, and the two bench copies of its wiring."""
+"""Write the top level, spice/sigma_rail.sp, and the loop bench's copy of its wiring."""
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,16 +19,16 @@ WIRES = [
 ]
 
 
-def wiring(name, extra_ports="", inp="vfb", ladder_out="VOUT"):
+def wiring(name, extra_ports="", inp="vfb"):
     """One subcircuit of the top level; a bench copy may split vfb from the core's
-    input or the ladder's top from VOUT and bring both out as ports."""
+    input and bring both out as ports."""
     lines = [
         f".subckt {name} {PORTS}{extra_ports}",
         "xenable VIN VSS EN ena enb enable",
         "xbias VIN VSS ena enb ib_ea ib_cpt bias",
         f"xcore VIN VSS {inp} VREF VOUT ib_ea ib_cpt ena enb core",
         f"xdecoder VIN VSS ena TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 {SEL} {SEL_N} trim_decoder",
-        f"xladder VIN VSS {ladder_out} vfb ena {SEL} {SEL_N} ladder",
+        f"xladder VIN VSS VOUT vfb ena {SEL} {SEL_N} ladder",
         "",
         "* estimated wire loads (the inner enable is ena, because SPICE names ignore case)",
     ]
@@ -51,8 +51,3 @@ write("spice/sigma_rail.sp", "* sigma-rail top level", wiring("sigma_rail"))
 write("benches/include/sigma_rail_open.sp",
       "* sigma-rail top level with the loop opened at the error amplifier's input",
       wiring("sigma_rail_open", " vfb inp", inp="inp"))
-
-# disabled bench: the ladder's top is a port, so a source can sense its current
-write("benches/include/sigma_rail_sense.sp",
-      "* sigma-rail top level with the ladder's top brought out",
-      wiring("sigma_rail_sense", " vout_ladder", ladder_out="vout_ladder"))

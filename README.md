@@ -132,7 +132,7 @@ SG13G2 kit under `$PDK_ROOT`. Only a last line of
 signoff/pending, which CI prints after each run.
 
 The generated files are spice/trim_decoder.sp (from the RTL by scripts/decoder_netlist.py),
-spice/ladder.sp (scripts/ladder_netlist.py), spice/sigma_rail.sp with the two bench wirings in
+spice/ladder.sp (scripts/ladder_netlist.py), spice/sigma_rail.sp with the loop bench's wiring in
 benches/include/ (scripts/top_netlist.py), doc/composite_table.rst (scripts/composite_sweep.py)
 doc/crossings_table.rst (scripts/crossings.py), doc/datasheet_table.rst
 (scripts/datasheet_table.py) and the plots in doc/plots/ (scripts/datasheet_plots.py).
