@@ -393,7 +393,8 @@ in this table with its direction.
      - moderate
      - Not mended. Give the kick a bottom plate that is quiet after the wake (xcvg's plate
        to VSS once the wake window closes), or bound line steps by a row.
-     - No row of the specification; open item ``line-transient`` in signoff/pending.
+     - Row ``line_step`` (the line budget of 27 mV), missed and in signoff/pending
+       (doc/failures/line-step-kick-capacitor.rst).
    * - RV28
      - The analysis gave the zero-load margin of an earlier version (50.6 degrees extracted,
        49.5 over mismatch); the design as it stands reads 48.1 and 46.5 degrees.
@@ -411,7 +412,8 @@ in this table with its direction.
        settling to 1 % in 0.73 us.
      - minor
      - Not mended. An EN deglitch, or the behaviour in the datasheet.
-     - No row; open item ``en-glitch`` in signoff/pending.
+     - No row; the en_glitch bench, the datasheet's integration notes and open item
+       ``en-glitch`` in signoff/pending.
 
 The reviewer also ran, and found within the limits: the wake at ss, 1.08 V (2.23 us, 1.10 mA;
 the window's node wk crosses 0.6 V 4.0 us after EN, after the wake has ended, and is reset
