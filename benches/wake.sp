@@ -11,7 +11,7 @@ rload vout 0 900
 cl vout 0 100p
 
 .options method=gear reltol=1e-4
-.save v(vout) i(vin)
+.save v(vout) i(vin) v(vin) v(xdut.xcore.vgn) v(xdut.xcore.vgp)
 .tran 10n 10u
 
 * The band is 1 % of the settled VOUT. A VOUT that settles more than 2 % away
@@ -49,7 +49,13 @@ while index < points
   let index = index + 1
 end
 let wake_dip_mv = dip * 1000
-print vfinal wake_us inrush_ma wake_dip_mv
+
+* highest level of the amplifier's outputs after EN, against VIN
+meas tran vgn_peak_v max v(xdut.xcore.vgn) from=1u to=10u
+meas tran vgp_peak_v max v(xdut.xcore.vgp) from=1u to=10u
+meas tran vsupply avg v(vin) from=1u to=10u
+let vg_below_vin_mv = 1000 * (vsupply - max(vgn_peak_v, vgp_peak_v))
+print vfinal wake_us inrush_ma wake_dip_mv vgn_peak_v vgp_peak_v vg_below_vin_mv
 * the waveform for the datasheet, in this run's folder
 wrdata wake_vout.txt v(vout)
 .endc
