@@ -143,16 +143,39 @@ project's own and go beyond the specification's load step, which is into 100 pF.
 named ``_typ`` and ``_temps`` add the typical point and the temperatures that the tables
 above need, and ``core_area`` gives the core's bounding box.
 
+Wake-up
+-------
+
+The wake-up plot shows how the output comes up. Once the bias is up, 0.1 to 0.8 us after EN
+in the plot (ff first, ss last), VOUT ramps to 0.9 V under the loop's control at the error
+amplifier's slew rate and ends with a small overshoot. The supply current stays near the
+load's, 1.10 to 1.44 mA with 1 mA into 100 pF over the corners and both supplies (wake
+bench, extracted core, at the design of commit 845a5a0).
+
+Integration notes
+-----------------
+
+The figures in this part come from ``signoff sim signoff/sigma_rail.toml BENCH --corner
+tt_1p20V_27C,ss_1p08V_m40C,ff_1p32V_85C`` on the extracted core, with the other blocks as
+schematics and the nominal sample, at the design of commit 845a5a0.
+
+Output while disabled
+~~~~~~~~~~~~~~~~~~~~~
+
+With EN low the pass gate is held at VIN, the ladder's foot switch is open and nothing pulls
+VOUT down. VOUT therefore floats, and with little or no load the pass device's leakage
+charges it towards VIN. With VOUT held at 0.9 V, current flows out of the pin at every one
+of the 32 codes, at least 0.78 uA at ff, 85 C, 1.32 V and 0.007 uA at tt (disabled bench).
+A load that must see 0 V while the regulator is disabled needs its own pull-down.
+
 Wake from a floating output
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-While disabled, nothing pulls VOUT down (the specification asks that every pull-down is off),
-so with no load the pass device's leakage can float VOUT up to near VIN. From there, at zero
-load into 100 pF, the wake takes longer than from a discharged output because only the ladder
-and the standing sink bring VOUT down to 0.9 V.
+From a floated VOUT the regulator cannot pull the output down. After EN only the ladder's
+10 uA and the standing sink bring it to 0.9 V, so at zero load the wake takes longer than
+from a discharged output.
 
-.. list-table:: Wake from a floating VOUT at zero load into 100 pF (benches/wake_float.sp,
-   ``signoff sim signoff/sigma_rail.toml wake_float`` at each corner, extracted core)
+.. list-table:: Wake from a floating VOUT at zero load into 100 pF (wake_float bench)
    :header-rows: 1
 
    * - Corner
@@ -160,29 +183,80 @@ and the standing sink bring VOUT down to 0.9 V.
      - Wake to 1 %
      - Peak VIN current
    * - tt, 1.2 V, 27 C
-     - 1.191 V
-     - 6.02 us
-     - 1.67 mA
-   * - ss, 1.08 V, -40 C
-     - 0.989 V
-     - 7.74 us
-     - 6.82 mA
+     - 1.195 V
+     - 5.01 us
+     - 0.89 mA
    * - ff, 1.32 V, 85 C
-     - 1.314 V
-     - 3.05 us
-     - 1.76 mA
+     - 1.317 V
+     - 3.36 us
+     - 1.33 mA
 
-The peak VIN current (inrush) of the ordinary wake and of the start-up are in the table of
-electrical characteristics. The wake draws far more than the start-up. At EN the bias comes up
-with VIN already present, and the pull path drives the pass gate down before the push path
-follows, so the output capacitor is charged at several times the full load. In a start-up
-with EN tied to VIN the bias and the loop rise with the supply, and the current stays near the
-load's.
+The slow corner is not given. Its operating point with EN low does not converge, and the
+run's starting VOUT (0.628 V) is ngspice's transient operating point rather than a settled
+floating level. Leakage is lowest there, so VOUT floats least high.
 
-The wake-up plot shows how the output comes up. About 0.15 to 0.35 us after EN (bias
-start-up) the pass gate is pulled down hard and VOUT jumps to 0.6 to 0.8 V, dips once while
-the error amplifier's outputs catch up, and then follows the loop to 0.9 V. The slow corner at
-1.08 V is the last to settle.
+Short low pulses on EN
+~~~~~~~~~~~~~~~~~~~~~~
+
+EN has no deglitch. A low pulse of 2 ns or more switches the regulator off at every corner.
+VOUT then falls at the load's rate (1 mA into 125 pF is 8 mV/ns) until EN returns, and the
+regulator wakes again from wherever VOUT has fallen to. From 10 ns on VOUT can fall all the
+way to 0 V with a 1 mA load, and the recovery grows with the pulse up to a full wake.
+Shorter pulses are ridden through at some corners only. Edges of 1 ns down and 1 ns up with
+no low time between leave VOUT within 1 % at ss and at tt, 1.08 V, but take it 15 mV low at
+ff, and 0.5 or 1 ns of low time is ridden through only at ss, 1.08 V. No EN low time is
+ridden through at every corner, so EN must be driven free of glitches, or filtered by the
+logic that drives it.
+
+.. list-table:: One low pulse on EN, 1 ns edges through 1 kOhm, 1 mA into 100 pF
+   (en_glitch bench with ``--at vdd=1.08,1.32 --at pulse=...``), worst over the three
+   corners and both supplies
+   :header-rows: 1
+
+   * - Low time
+     - Lowest VOUT
+     - Back within 1 % after EN falls
+     - Points within 1 % throughout
+   * - 0 (edges only)
+     - 0.879 V (tt, 1.32 V)
+     - 0.08 us
+     - 3 of 6
+   * - 0.5 ns
+     - 0.840 V (ss, 1.32 V)
+     - 0.20 us
+     - 1 of 6
+   * - 1 ns
+     - 0.586 V (ff, 1.32 V)
+     - 0.25 us
+     - 1 of 6
+   * - 2 ns
+     - 0.394 V (ff, 1.32 V)
+     - 0.39 us
+     - none
+   * - 5 ns
+     - 0.193 V (ss, 1.32 V)
+     - 0.64 us
+     - none
+   * - 10 ns
+     - 0 V
+     - 0.70 us
+     - none
+   * - 20 ns
+     - 0 V
+     - 0.77 us
+     - none
+   * - 50 ns
+     - 0 V
+     - 1.08 us
+     - none
+   * - 100 ns
+     - 0 V
+     - 1.73 us
+     - none
+   * - 200 ns
+     - 0 V
+     - 2.23 us
+     - none
 
 Area
 ----
