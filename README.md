@@ -110,8 +110,11 @@ summed and halved, with the serial parts added): the sign-off's runs sum to 8,84
 timed on a loaded machine of 8 cores, so the per-run times are if anything high.
 
 Still open in the design, each in signoff/pending: the load step at ss, 85 C into 100 pF and
-into 0 pF, the end of the wake ramp (dip), load regulation at ff, 85 C, line steps through
-the wake kick's capacitor, a glitch on EN, and the crossings. The 3.3 V variant is not started.
+into 0 pF, the end of the wake ramp (dip), vgp kicked above VIN at wake-up, load regulation at
+ff, 85 C, line steps through the wake kick's capacitor (row line_step, 127.8 mV against 27 mV
+at worst, run after the CI run above), a glitch on EN, and the crossings. The operating point
+of the disabled state at ss, -40 C does not converge in two benches. The 3.3 V variant is not
+started.
 
 ## Use
 
