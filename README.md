@@ -55,7 +55,7 @@ of each row's sweep and its mismatch samples. Each is the worst over the three c
 model rows come from the Python model with its parameters from block runs in the same sign-off,
 the logic rows from Icarus and the OpenROAD flow. doc/datasheet.rst holds the whole table with
 minimum, typical and maximum, generated from that run, with its plots. Later commits change
-documents only. The core is drawn (142.1 um by 230.2 um, 32,718 um2, DRC clean, LVS matched,
+documents, benches and rows, and no device. The core is drawn (142.1 um by 230.2 um, 32,718 um2, DRC clean, LVS matched,
 doc/core_layout.rst), and its own configuration passes.
 
 | Row | Limit | Worst figure | Corner and point |
