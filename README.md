@@ -55,7 +55,7 @@ of each row's sweep and its mismatch samples. Each is the worst over the three c
 model rows come from the Python model with its parameters from block runs in the same sign-off,
 the logic rows from Icarus and the OpenROAD flow. doc/datasheet.rst holds the whole table with
 minimum, typical and maximum, generated from that run, with its plots. Later commits change
-documents only. The core is drawn (142.1 um by 230.2 um, 32,718 um2, DRC clean, LVS matched,
+documents, benches and rows, and no device. The core is drawn (142.1 um by 230.2 um, 32,718 um2, DRC clean, LVS matched,
 doc/core_layout.rst), and its own configuration passes.
 
 | Row | Limit | Worst figure | Corner and point |
@@ -110,8 +110,11 @@ summed and halved, with the serial parts added): the sign-off's runs sum to 8,84
 timed on a loaded machine of 8 cores, so the per-run times are if anything high.
 
 Still open in the design, each in signoff/pending: the load step at ss, 85 C into 100 pF and
-into 0 pF, the end of the wake ramp (dip), load regulation at ff, 85 C, line steps through
-the wake kick's capacitor, a glitch on EN, and the crossings. The 3.3 V variant is not started.
+into 0 pF, the end of the wake ramp (dip), vgp kicked above VIN at wake-up, load regulation at
+ff, 85 C, line steps through the wake kick's capacitor (row line_step, 127.8 mV against 27 mV
+at worst, run after the CI run above), a glitch on EN, and the crossings. The operating point
+of the disabled state at ss, -40 C does not converge in two benches. The 3.3 V variant is not
+started.
 
 ## Use
 
@@ -132,7 +135,7 @@ SG13G2 kit under `$PDK_ROOT`. Only a last line of
 signoff/pending, which CI prints after each run.
 
 The generated files are spice/trim_decoder.sp (from the RTL by scripts/decoder_netlist.py),
-spice/ladder.sp (scripts/ladder_netlist.py), spice/sigma_rail.sp with the two bench wirings in
+spice/ladder.sp (scripts/ladder_netlist.py), spice/sigma_rail.sp with the loop bench's wiring in
 benches/include/ (scripts/top_netlist.py), doc/composite_table.rst (scripts/composite_sweep.py)
 doc/crossings_table.rst (scripts/crossings.py), doc/datasheet_table.rst
 (scripts/datasheet_table.py) and the plots in doc/plots/ (scripts/datasheet_plots.py).
