@@ -5,7 +5,7 @@ CONFIG := signoff/sigma_rail.toml
 CORE_CONFIG := signoff/core.toml
 CORNER ?= tt_1p20V_27C
 
-.PHONY: all netlists layout rules unit sim test composite crossings datasheet clean
+.PHONY: all netlists layout rules unit sim test composite loop-gain crossings datasheet clean
 
 all: netlists layout
 
@@ -48,6 +48,11 @@ test: netlists layout rules unit
 # longer sweeps, results recorded in doc/
 composite: netlists
 	$(PYTHON) scripts/composite_sweep.py
+
+# DC loop gain, headroom, A_E under each drive and the supply path, on the extracted core
+loop-gain: netlists layout
+	signoff extract $(CONFIG) core --to build/loop_gain/extract
+	$(PYTHON) scripts/loop_gain.py --extracted build/loop_gain/extract/core.spice
 
 crossings: netlists
 	$(PYTHON) scripts/crossings.py

@@ -115,7 +115,8 @@ At 10 mA M5 starves (0.54 to 3.1 uA) and the thesis's form falls to 3.0 to 3.3. 
 rises instead, to 5.5 at ff, 12.9 at tt and 21.5 at ss, because vgp then moves several times
 as far as vgn (9.6 times at tt). A_E at 10 mA therefore meets the planned 4 or more at every
 corner. At ff it was 3.87 in the 1.9 pF sweep. M6, M7 and M9 now carry 51, 9.3 and 53 uA at
-that point, against 38, 6.7 and 40 uA then.
+that point, against 38, 6.7 and 40 uA then. This holds for the design of the composite table
+(a0bb6f8). The design as it stands reads 1.3 to 3.0 at 10 mA (section A_E and the loop bench).
 
 Dominant pole, gain-bandwidth, complex pair and zero
 ----------------------------------------------------
@@ -587,6 +588,173 @@ offset at load, because M5 no longer scales with the output branch: VOUT falls b
 zero load to 10 mA at ff, 85 C, 1.32 V, and the undershoot of the load step at ss, 85 C grows
 (failure note load-step-low-tail).
 
+DC loop gain and headroom at full load
+--------------------------------------
+
+The figures of this section and the next two are from ``make loop-gain``, which extracts the
+drawn core (``signoff extract signoff/sigma_rail.toml core``) and runs
+``scripts/loop_gain.py`` on it. The script takes the extracted core for the core and the
+schematic for the other blocks, as sign-off does, and runs three decks on it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Deck
+     - What it gives
+   * - benches/blocks/loop_gain.sp
+     - The loop bench's probes, tolerance and Tian's combination, from 0.01 Hz, with the gain of
+       each stage around the loop read from the voltage injection and the operating-point
+       values of the devices that the tables name.
+   * - benches/blocks/a_e_drive.sp
+     - The gate over vgn at 100 kHz with the loop closed, driven once from the load (the
+       composite sweep's drive) and once from VIN.
+   * - benches/blocks/supply_path.sp
+     - The closed loop's operating point (VOUT, the input error, the same device values) and
+       VOUT over VIN at 100 kHz and 3 MHz.
+
+It runs them at each corner's own process and passives at -40 and 85 C and at 1.08 and
+1.32 V, and at the corner's own temperature and supply, at zero load and 10 mA into 100 pF.
+The deck for the supply path also runs on copies of the core in which one path from a VIN-level
+net is moved to an AC ground, and the operating-point deck on a copy in which every device that
+senses fa or fb at its gate has that gate on VIN ("detector off"). The script finds the devices
+of the extracted core by their model and nets, so the device names in the tables are the
+schematic's. It writes doc/loop_gain_table.rst, included at the end. The figures quoted below
+are from the run on the design of this branch (845a5a0, xcvg on en, the dropout detector
+conducting in regulation), 174 ngspice runs in 14 minutes on two cores, 28 minutes of CPU time.
+
+The loop gain at INP is the product of the amplifier's gain to vgn (a_amp, gm1 times the
+resistance at vgn, which the composite stage loads), A_E, MP's gain onto VOUT with the load
+(a_mp) and the ladder's beta of 2/3. The tables give each stage at 0.01 Hz and their product
+beside Tian's combination, and the two agree to 0.1 dB at every point, because the input pair
+draws no current at DC. The loop bench reads dc_gain_db at 1 kHz. At zero load the dominant
+pole lies below that, so dc_gain_db (55 to 65 dB) is not the DC gain (79 to 96 dB). At 10 mA
+the DC gain is lower and its pole higher, and the two columns match within 0.6 dB except at
+-40 C and 1.32 V, where the DC gain is highest (3.7 to 22 dB apart).
+
+At 10 mA every stage but beta moves with the corner:
+
+- a_mp is MP's gm over the load and MP's own gds. At 1.08 V MP runs with 0.18 V across it, at
+  the edge of triode, and a_mp is 1.8 to 3.0. At 1.32 V it is 10.5 to 12.
+- A_E is 1.3 to 3.0 (section A_E and the loop bench).
+- a_amp falls from 415 to 1570 at zero load to 12 to 3300 at 10 mA. The load-following bias
+  raises gm1 by a factor of 2.7 to 6.2, but the resistance at vgn falls from 7 to 45 MOhm to
+  0.07 to 14.5 MOhm, since every current of the amplifier grows and the cascodes leave
+  saturation.
+
+The DC loop gain at 10 mA is lowest where both ends are against it: 32.2 dB at ff, 85 C,
+1.08 V and 34.9 dB at tt, 85 C, 1.08 V, with a_mp near 2 and R_vgn under 0.15 MOhm.
+
+The headroom table gives Vds minus Vdsat from the PSP values. vgn is M5's gate drop, set by
+the class-AB loop from VSS, which takes its current from cpt's fixed diode. At zero load vgn
+is 378 to 484 mV, and XMNM2 and XMNC2 below it keep 42 to 75 mV and 105 to 215 mV. At 10 mA
+M5 carries less (down to 0.08 uA at ss, -40 C, 1.08 V), vgn falls to 248 to 361 mV, and the
+load-following bias raises vcn, the cascode's gate, through XMPB. XMNM2 then gains headroom
+(59 to 138 mV) while XMNC2 is pushed into triode at every point at 10 mA except at ss and tt
+at -40 C and 1.32 V (down to -188 mV at ff, 85 C, 1.08 V). Over vgp, XMPT2 keeps 15 to 122 mV
+everywhere. XMPC2 is in triode at ff, 85 C at both loads (-37 mV at zero load, -80 to -89 mV at
+10 mA) and at tt, 85 C at 10 mA (-32 to -38 mV). So at full load the cascodes no longer
+isolate vgn and vgp from the folding nodes, which is where most of the fall of R_vgn comes
+from.
+
+What sets VOUT's fall from 0 to 10 mA
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+VOUT is VREF plus the input error the loop keeps (vfb minus VREF), divided by beta. The error's
+change with the load is in the table of VOUT from 0 to 10 mA, beside the fall of VOUT with the
+detector's gates on VIN. The detector sets the fall when it is hot. The load-following bias
+raises the folding current through XMPT1 with the load, so fa sits about 0.1 V further below
+VIN at 10 mA (from 213 to 314 mV at ff, 85 C, 1.32 V). XMSA1 and XMGA have their gates on fa
+and a low threshold at ff and 85 C, so at 10 mA they conduct 1.14 and 1.34 uA there. XMGA
+pulls the pass gate towards VIN and XMSA1 feeds vgp through the follower XMSA2, both against
+the loop. The loop cancels them with an input error of 5 mV, and the DC loop gain at 10 mA
+drops from 64.6 to 46.0 dB, because fa's swing reaches vgp and the gate through them as well
+(A_E table, ff, detector off). At ff, 85 C, 1.32 V VOUT falls by 7.43 mV, and by 0.25 mV with
+the detector's gates on VIN. At 1.08 V the figures are 7.57 and 1.53 mV, the rest being the
+finite loop gain of 32 dB. At tt, 85 C the detector carries 0.5 to 0.6 uA and the fall is
+2.76 to 3.40 mV (0.16 to 1.34 mV without it). At -40 C the detector carries nA and the fall is
+under 0.33 mV at every corner.
+
+So the fall over the specification's range is the detector's, and without it the fall is set
+by the loop gain at 10 mA, lowest at 85 C and 1.08 V. The figure for a design whose detector is
+off in regulation is the "fall, detector off" column and the "detector's share" column shows
+what is left of the detector. If no device of a new design senses fa or fb at its gate, the
+script says so, and both columns show the base run.
+
+Supply path
+-----------
+
+The supply rejection table drives VIN with the loop closed, EN quiet at its pin as in the psrr
+bench, and moves one path at a time to a copy of its VIN-level net held at the same DC voltage
+and at AC ground. Moving xcvg's plate from en, for example, leaves its load on vgn in place and
+removes only the ripple that en brings. In a linear circuit the share of each path is the base
+run minus that run, and the shares of separate paths add as phasors. MP's own gate-source path
+cannot be separated from its transconductance in the device model, so it stays in every run.
+
+At zero load into 100 pF, VOUT over VIN at 100 kHz is -26.7 dB at tt, -22.0 dB at ss and
+-30.7 dB at ff. xcvg's path dominates. With its plate on an AC ground the rejection is -44.6,
+-39.1 and -45.8 dB, and its share alone is about as large as the whole. M6's path (its source,
+through which the gate follows VIN) carries a share of the same size. Moving M6's source alone
+also improves the rejection, to -46.3, -37.6 and -42.5 dB, so MP's own path and the rest of the
+circuit cancel one of the two, and the excess that reaches VOUT is xcvg's. This is the
+small-signal side of the line step of the design review (RV27). xcgp, xsd3 and the extracted
+wire capacitance carry shares of -53 dB and less there. The detector carries -57 dB at tt but
+-21.6 dB at ff, 85 C, where fa sits 0.21 V below VIN even at zero load and the detector
+conducts. At 3 MHz the loop has little gain left, every large path carries -11 to -16 dB and
+VOUT over VIN is -14 to -17 dB.
+
+At 10 mA (0 pF or 100 pF give the same figures at these frequencies) VOUT over VIN at 100 kHz is
+-38.4 to -41.5 dB against the specification's -25 dB. xcvg's and M6's shares are again of the
+same order (-33 to -39 dB), but now partly cancel each other: moving xcvg alone helps by 3 to
+4 dB at tt and ff and costs 7 dB at ss. At ff, 85 C the detector, which conducts 2.5 uA from VIN
+there, carries the largest share (-15.3 dB) and is balanced by the rest, so moving it alone
+makes the rejection worse (-15.7 dB). At 3 MHz the rejection at 10 mA is -9.7 to -13.6 dB.
+
+A_E and the loop bench
+----------------------
+
+The composite table at the end gives A_E at 10 mA of 5.5, 12.9 and 21.5 (ff, tt, ss), the loop
+bench 1.29 to 2.89 on the extracted core. The A_E table of the loop-gain run sets the two
+benches' conditions side by side at the same points, each corner at its own supply and
+temperature with 100 pF: the loop bench's drive (voltage injection at INP) at 0.01 Hz and
+100 kHz, the composite sweep's drive (AC current in the load) and the supply as drive, on the
+schematic and on the extracted core. Each possible difference was checked:
+
+- Schematic against extracted core. A_E agrees within 2 % at every point (tt, 10 mA: 2.38 on
+  both). The extraction lowers the margin by 3.0 to 4.3 degrees at zero load and by up to
+  3.3 degrees at 10 mA, and the gain-bandwidth at 10 mA by 7 to 10 %.
+- The node read. The extraction has no resistance, so the labelled net gate is MP's gate.
+- The drive. At 10 mA both drives give A_E within 3 % of each other and of DC (2.35 and 2.38
+  at tt, 1.29 at ss, 2.09 and 2.14 at ff at 100 kHz). At zero load they differ at 100 kHz:
+  5.31 with INP driven and 3.84 with the load driven at tt (6.91 and 4.20 at ss, 3.51 and 2.71
+  at ff). The gate over vgn is a ratio of two responses of a stage with two inputs, vgn and vgp
+  (and fa through the detector). With INP driven the amplifier's own output currents drive vgp
+  and vgn together, and vgp moves 1.1 to 3.2 times as far as vgn. With the load driven, VOUT
+  reaches vgn straight through Cm and vgp follows only through xcgp and the floating pair
+  (0.13 to 0.30 of vgn). At DC the two agree (3.82 at tt).
+- The operating point, and with it the design. The composite table is still the sweep of
+  a0bb6f8, before the load-following bias, the split class-AB references, the wake kick and
+  the dropout detector. In that design vgp moved 9.6 times as far as vgn at 10 mA (tt). In the
+  design as it stands the amplifier's currents at 10 mA are several times their zero-load value
+  (gm1 2.7 to 6.2 times), XMNC2 and XMPC2 are out of saturation, and vgp moves 0.6 to 0.84
+  times as far as vgn under either drive. M5 carries 0.08 to 2.9 uA, so gm5 times Rz is small.
+
+So the loop bench is right for this design, and the composite table's A_E at 10 mA belongs to
+a0bb6f8 alone. The loop bench at tt, 10 mA, 100 pF (``signoff sim signoff/sigma_rail.toml loop
+--corner tt_1p20V_27C --at iload=1e-2 --at cload=1e-10``, extracted) prints a_e_mag of 2.353
+and dc_gain_db of 59.58, the figures of the table's row. The specification's A_E of 4 or more
+at 10 mA, 1.08 V and the slow corner is missed by this design (1.29 at ss, -40 C, failure note
+a-e-at-load). The composite sweep itself was not rerun on this design.
+
+A_E under 4 does not cost margin or supply rejection at 10 mA. Above the dominant pole the loop
+gain is ``beta * gm1 / (2*pi*f*Cm)``, which A_E does not enter, so the gain-bandwidth (4.9 to
+6.7 MHz) and the loop gain at 100 kHz (28.7 to 33.8 dB) follow gm1, which the load-following
+bias raises. A_E enters the output pair of eq. 4.7 only as a square root, and gmp at 10 mA is
+about a hundred times its zero-load value, so the pair stays far above the crossover and the
+margin at 10 mA is 86 to 103 degrees. The supply rejection at 100 kHz rests on that loop gain
+and on the gate following VIN (supply path above). What A_E does set is the DC loop gain, and
+with it the fall of VOUT with the load where the detector is off.
+
 Regenerating the table
 ----------------------
 
@@ -598,6 +766,15 @@ table from saved runs. Each run's log must follow a line of the form
 ``run CORNER BENCH iload=I cload=C``. The script fails on a missing file, a missing figure or
 a figure line that does not parse.
 
+``make loop-gain`` extracts the core into build/loop_gain/extract and runs
+``scripts/loop_gain.py``, 174 decks in /tmp/loop_gain/sweep, two at a time by default
+(``--jobs``), and writes doc/loop_gain_table.rst. ``python3 scripts/loop_gain.py --table FILE``
+rebuilds the table from the combined log of a run (figures.txt in the run folder), each run
+under a line of the form ``run KIND NETLIST CORNER temp=T vdd=V iload=I cload=C variant=NAME
+sections=S``. It fails on a missing file, block or figure, on a figure line that does not
+parse, on AC points off their frequencies and on a run whose operating point needed a
+transient or whose analysis failed.
+
 ``python3 scripts/composite_sweep.py --iq-samples 20`` runs benches/blocks/composite_iq.sp at
 each corner at -40, 27 and 85 C and over 20 mismatch samples at tt (29 decks, about three
 minutes on three cores) and writes doc/composite_iq_table.rst, which the section on zero-load
@@ -607,3 +784,5 @@ analysis failed unless ``--allow-failed`` is given, which the sweep passes and w
 runs in the table.
 
 .. include:: composite_table.rst
+
+.. include:: loop_gain_table.rst

@@ -119,8 +119,8 @@ the wake kick's capacitor, a glitch on EN, and the crossings. The 3.3 V variant 
 load steps, and prints its figures. `make test` rebuilds the generated netlists and the core's
 layout, runs our own layout-rule check and unit tests, and then the sign-off whole on both
 configurations: `signoff run signoff/sigma_rail.toml` (the regulator) and `signoff run
-signoff/core.toml` (the drawn core). `make composite` and `make crossings` run the longer
-sweeps behind doc/composite_analysis.rst and doc/crossings.rst. `make datasheet` draws the
+signoff/core.toml` (the drawn core). `make composite`, `make loop-gain` and `make crossings`
+run the longer sweeps behind doc/composite_analysis.rst and doc/crossings.rst. `make datasheet` draws the
 datasheet's plots and writes its tables (scripts/datasheet_plots.py and
 scripts/datasheet_table.py) from the run folders of the last `make test`.
 
