@@ -22,8 +22,9 @@ rt0 t0_src trim0 1k
 
 xdut vin 0 vref en trim4 trim3 trim2 trim1 trim0 vout sigma_rail
 
-* VOUT open, or forced to 0.9 V through vforce, which then carries the whole pin current
-vforce vout_force 0 0.9
+* VOUT open, or forced to VIN through vforce, which then carries the whole pin current. At VIN
+* the pass device carries nothing, and every pull-down path sees the highest VOUT it can.
+vforce vout_force 0 {vdd}
 rforce vout_force vout {rforce}
 
 .options method=gear reltol=1e-4
@@ -46,7 +47,7 @@ while code lt 32
   let code = code + 1
 end
 
-* VOUT forced to 0.9 V: current into the VOUT pin, every device on it counted
+* VOUT forced to VIN: current into the VOUT pin, every device on it counted
 alterparam rforce = 1
 reset
 tran 10n 13.2u
@@ -61,8 +62,6 @@ end
 let idis_ua = vecmax(idis)
 let gate_below_vin_mv = vecmax(gate)
 
-* The pin current is signed. Where the pass device's leakage from VIN outgrows every
-* pull-down (tt and ff), it flows out of the pin and reads negative.
 let pulldown_ua = vecmax(pull)
 print idis_ua gate_below_vin_mv pulldown_ua
 .endc
