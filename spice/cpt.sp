@@ -42,9 +42,8 @@ xma2 na na VSS VSS sg13_lv_nmos w=3u l=0.5u ng=3               ; 3:1 down onto i
 xma3 ib_ea na VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 
 * wake kick
-* xcvg returns to en, an AC ground once enabled, so en's rising edge lifts vgn from VSS to
-* about M5's threshold (2.17 pF over the 7 pF on vgn, times VIN) before the bias is up, and
-* the Miller loop holds the pass gate from the start of the wake. The same step reaches
+* The error amplifier's xck lifts vgn to about M5's threshold when EN rises, before the bias is
+* up, so the Miller loop holds the pass gate from the start of the wake. The same step reaches
 * VOUT through Cm; xcw takes most of it back with enb's falling edge.
 xcw VOUT enb cap_cmim w=25u l=25u                              ; 0.94 pF, about 0.7 of Cm times the vgn kick over VIN
 

@@ -87,6 +87,7 @@ xcwk  wk VSS cap_cmim w=14u l=14u                          $ 0.29 pF
 XMSB1 sb fb pb VIN sg13_lv_pmos w=0.5u l=0.5u             $ fb detector
 XMSB2 sb sb VSS VSS sg13_lv_nmos w=1u l=1u
 XMSB3 vgn sb VSS VSS sg13_lv_nmos w=3u l=1u ng=3          $ 3 uA more sink on vgn
+XMSBR sb fb VSS VSS sg13_lv_nmos w=1u l=0.13u            $ ends the boost as soon as fb comes back, else sb's slow fall carries VOUT past its target
 XMSK1 vgp fb pb VIN sg13_lv_pmos w=0.5u l=0.5u            $ 1 uA back into vgp, so the class-AB pair stays apart while fb is down
 
 * After dropout vgn and vgp sit at VSS and VOUT follows VIN. The fa detector lifts vgp through
