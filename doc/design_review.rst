@@ -422,3 +422,92 @@ latch), the loop at ff at 16 points (48.1 degrees or more), the disabled state a
 every code, the quiescent current over 20 samples at tt, and kicks at every load at ss and ff
 (no limit cycle of the load-following bias). It did not run supply rejection, the load step,
 the dropout bench, the wake at tt and ff, noise, the trim or the model.
+
+Review of the changed wake and detector
+---------------------------------------
+
+The wake kick from a capacitor charged while disabled (xck, XMKC, XMKS, XMKN), the hold of
+vgp at VIN through the kick (XMGP released by enbd, ed, edb and eg, with the sink XMKG1 and
+XMKG2), the comparator that switches the supply of the detector's vgp lift (XMYD, XMYR, dy,
+dyn, sa), xcvg returned to VSS and the new xcx from VOUT to vgp were read by a reviewer who
+saw only the specification, spice/ea.sp, spice/cpt.sp, spice/core.sp, spice/sigma_rail.sp,
+layout/core.py and the sections "DC loop gain and headroom at full load", "Supply path" and
+"A_E and the loop bench" of the composite analysis. Every figure is from the extracted core
+with the other blocks as schematics, nominal sample, code 16, from ``signoff sim`` runs of
+the named bench (output in build/review) or from copies of their run folders with more nodes
+saved, an edited EN source or one edited device of the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Direction
+     - Covered by
+   * - RV41
+     - The line step still misses its row at all 12 points: VIN from 1.32 to 1.08 V and back in
+       100 ns gives 61.4 to 110.2 mV at ss, 59.7 to 67.9 mV at tt and 55.9 to 69.0 mV at ff
+       (``signoff sim signoff/sigma_rail.toml line_step --corner C -j 2``, extracted). The
+       worst is ss, 10 mA, 100 pF, VIN falling, where VOUT drops to 0.787 V. At ss, zero load,
+       100 pF the fall and rise give 32.8 and 61.4 mV. There vgp lags VIN by about 0.4 us
+       (0.667 to 0.875 V from 7.5 to 8.0 us after the rising edge) because xcgp and xcx tie
+       it to vgn and VOUT, so M7's gate-source voltage follows the step, n8 rises from 0.375
+       to 0.579 V and M9 pulls the gate down. With xcx's vgp plate moved to VOUT in the
+       extracted netlist the same point gives 15.2 and 52.7 mV, so xcx adds about 18 and
+       9 mV and the rest is vgp's other VSS-referenced load.
+     - major
+     - Not mended. Give vgp a VIN-referenced path that outweighs xcgp and xcx at the step's
+       rate, or bound the row's edge. The entry for this row in signoff/pending still gives
+       127.8 mV and xcvg as the cause, which no longer holds.
+     - Row ``line_step``.
+   * - RV42
+     - A short low pulse on EN (en_glitch bench, ss, -40 C, 1.08 V, 1 mA, 100 pF, extracted,
+       pulse edited in the run folder): 6 ns takes VOUT up to 1.067 V, 170 mV above its
+       settled value, and fires the dropout comparator (dy and sa reach 1.08 V), with
+       recovery in 0.95 us; 3 ns gives 0.960 V and 0.770 V. The enbd chain is only partly
+       reset by such a pulse (enbd 0.43 V at 6 ns), so the vgp hold does not engage
+       (eg stays at 1.0 V or more), while enb is long enough to reset wk and reopen the wake
+       window and the kick. 20 ns now takes VOUT to 0 V (0.60 us to recover) and 60 ns needs
+       1.53 us, because every EN rise restarts the 0.1 to 0.4 us hold of vgp. Note that the
+       bench starts enabled, so xck sits at 0.02 V and not at vgn's level as after a wake.
+     - moderate
+     - Not mended. Make the hold, the wake window and the kick restart from one reset that
+       a pulse either completes or does not start (a deglitch on en ahead of all three).
+     - No row. The en_glitch bench at 3, 6, 20 and 60 ns; open item ``en-glitch`` in
+       signoff/pending, whose figures are of the earlier design.
+   * - RV43
+     - The wake overshoots more than recorded: at ff, 1.32 V VOUT peaks at 0.955 V (5.8 %)
+       1.46 us after EN and wake_dip is 52.5 mV against 9 (21.8 mV at 1.08 V, 30.1 mV at tt,
+       17.9 mV at ss), against the 46.2 mV in signoff/pending (``signoff sim
+       signoff/sigma_rail.toml wake --corner C -j 2``, extracted). ``wake_gate_peak`` is
+       still missed at tt and ss, by 8 to 10 uV, because XMGP holds vgp at exactly VIN and
+       the kick lifts it by microvolts.
+     - minor
+     - Not mended. Update both entries of signoff/pending with the figures of this design.
+       A hold at exactly VIN cannot meet a bound of 0 mV, so the sink must keep vgp below
+       VIN until XMGP has let go, or the row's bound be read as a margin in the entry.
+     - Rows ``wake_dip`` and ``wake_gate_peak``.
+   * - RV44
+     - The comment above xcw in spice/cpt.sp still says that xcvg returns to en and that the
+       en edge lifts vgn, and gives xcw's 0.94 pF as a share of that edge, while xcvg now
+       returns to VSS and the kick comes from xck.
+     - minor
+     - Rewrite the comment and give xcw's size against the charge-sharing kick.
+     - The wake bench (wake_dip).
+
+The reviewer also ran, and found within the limits: the wake at every corner and both supplies
+(2.68 us at worst, ss, 1.08 V; inrush 1.07 to 1.43 mA; vgn's kick 0.38 to 0.46 V); EN taken low
+again for 20 to 300 ns inside the vgp hold and inside the wake window at ff, 1.32 V (VOUT
+peaks at 0.966 V at most, as in a plain wake, inrush 3.24 mA at most, vgp never above VIN,
+settled 0.5 to 0.66 us after the last rise); the dropout comparator in regulation by a DC
+sweep of a current from VIN into dy, which must exceed XMYR's own current by 2.1 to 2.6 uA at
+10 mA and by 0.24 to 0.5 uA at zero load before sa rises (ss, tt and ff at -40 and 85 C,
+1.08 and 1.32 V, the largest XMYR current being 0.43 uA at ff, 85 C, 1.32 V), a ratio of 6 or
+more that XMYR's mismatch (5.7 mV at one sigma in the kit's model) cannot close; and kv after
+the window, which follows vgn and then drifts up by leakage (0.7 mV/us at ff, 85 C) with
+XMKS off, harmless until the next disable recharges it. It did not run the load step, the
+loop, the kick, supply rejection, start-up with VIN ramped, the dropout bench, the disabled
+and quiescent-current benches, noise, the trim, the model or any mismatch sample, so the
+effect of xcx on the margin and on the inner loop is not checked here.
