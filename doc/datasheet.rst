@@ -155,18 +155,18 @@ bench, extracted core, at the design of commit 845a5a0).
 Integration notes
 -----------------
 
-The figures in this part come from ``signoff sim signoff/sigma_rail.toml BENCH --corner
-tt_1p20V_27C,ss_1p08V_m40C,ff_1p32V_85C`` on the extracted core, with the other blocks as
-schematics and the nominal sample, at the design of commit 845a5a0.
+The figures in this part come from ``signoff sim`` runs of the named bench on the extracted
+core, with the other blocks as schematics and the nominal sample, at the design of the CI run
+that the README names.
 
 Output while disabled
 ~~~~~~~~~~~~~~~~~~~~~
 
 With EN low the pass gate is held at VIN, the ladder's foot switch is open and nothing pulls
-VOUT down. VOUT therefore floats, and with little or no load the pass device's leakage
-charges it towards VIN. With VOUT held at 0.9 V, current flows out of the pin at every one
-of the 32 codes, at least 0.78 uA at ff, 85 C, 1.32 V and 0.007 uA at tt (disabled bench).
-A load that must see 0 V while the regulator is disabled needs its own pull-down.
+VOUT down: with VOUT forced to VIN the current into the pin is 0.056 uA at worst over the 32
+codes (ff, 85 C, disabled bench). VOUT therefore floats, and with little or no load the pass
+device's leakage charges it towards VIN. A load that must see 0 V while the regulator is
+disabled needs its own pull-down.
 
 Wake from a floating output
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -175,7 +175,7 @@ From a floated VOUT the regulator cannot pull the output down. After EN only the
 10 uA and the standing sink bring it to 0.9 V, so at zero load the wake takes longer than
 from a discharged output.
 
-.. list-table:: Wake from a floating VOUT at zero load into 100 pF (wake_float bench)
+.. list-table:: Wake from a floating VOUT at zero load into 100 pF (wake_float bench, every corner)
    :header-rows: 1
 
    * - Corner
@@ -183,80 +183,63 @@ from a discharged output.
      - Wake to 1 %
      - Peak VIN current
    * - tt, 1.2 V, 27 C
-     - 1.195 V
-     - 5.01 us
-     - 0.89 mA
+     - 1.169 V
+     - 4.32 us
+     - 0.47 mA
    * - ff, 1.32 V, 85 C
-     - 1.317 V
-     - 3.36 us
-     - 1.33 mA
+     - 1.316 V
+     - 3.24 us
+     - 0.76 mA
+   * - ss, 1.08 V, -40 C
+     - 0.021 V
+     - 3.42 us
+     - 0.28 mA
 
-The slow corner is not given. Its operating point with EN low does not converge, and the
-run's starting VOUT (0.628 V) is ngspice's transient operating point rather than a settled
-floating level. Leakage is lowest there, so VOUT floats least high.
+At ss, -40 C the pass device's leakage is a few pA, as small as the 100 GOhm that the
+simulator puts from every node to ground to settle the operating point, so the floating level
+there is not a property of the part; at the other corners the leakage is far larger.
 
-Short low pulses on EN
-~~~~~~~~~~~~~~~~~~~~~~
+Short pulses on EN
+~~~~~~~~~~~~~~~~~~
 
-EN has no deglitch. A low pulse of 2 ns or more switches the regulator off at every corner.
-VOUT then falls at the load's rate (1 mA into 125 pF is 8 mV/ns) until EN returns, and the
-regulator wakes again from wherever VOUT has fallen to. From 10 ns on VOUT can fall all the
-way to 0 V with a 1 mA load, and the recovery grows with the pulse up to a full wake.
-Shorter pulses are ridden through at some corners only. Edges of 1 ns down and 1 ns up with
-no low time between leave VOUT within 1 % at ss and at tt, 1.08 V, but take it 15 mV low at
-ff, and 0.5 or 1 ns of low time is ridden through only at ss, 1.08 V. No EN low time is
-ridden through at every corner, so EN must be driven free of glitches, or filtered by the
-logic that drives it.
+EN passes through a 42 ns RC filter (rhigh and a MIM capacitor) before its Schmitt trigger. A
+low pulse of 20 ns or less, with 1 ns edges through 1 kOhm, leaves VOUT untouched at every
+corner and supply. Longer pulses reach the trigger first at ff, where the filter's passives
+are fastest: 30 ns switches the regulator off there, 50 ns at tt, and ss rides through 50 ns.
+A pulse that gets through turns the regulator off for the whole wake that follows, so VOUT
+falls towards 0 V with a 1 mA load and comes back as from a full wake. The filter delays the
+wake by about 40 ns, which the wake-up figure includes.
 
-.. list-table:: One low pulse on EN, 1 ns edges through 1 kOhm, 1 mA into 100 pF
-   (en_glitch bench with ``--at vdd=1.08,1.32 --at pulse=...``), worst over the three
-   corners and both supplies
+.. list-table:: One low pulse on EN, 1 mA into 100 pF (en_glitch bench with ``--at
+   vdd=1.08,1.32 --at pulse=...``, every corner)
    :header-rows: 1
 
    * - Low time
-     - Lowest VOUT
-     - Back within 1 % after EN falls
-     - Points within 1 % throughout
-   * - 0 (edges only)
-     - 0.879 V (tt, 1.32 V)
-     - 0.08 us
-     - 3 of 6
-   * - 0.5 ns
-     - 0.840 V (ss, 1.32 V)
-     - 0.20 us
-     - 1 of 6
-   * - 1 ns
-     - 0.586 V (ff, 1.32 V)
-     - 0.25 us
-     - 1 of 6
-   * - 2 ns
-     - 0.394 V (ff, 1.32 V)
-     - 0.39 us
-     - none
-   * - 5 ns
-     - 0.193 V (ss, 1.32 V)
-     - 0.64 us
-     - none
-   * - 10 ns
-     - 0 V
-     - 0.70 us
-     - none
-   * - 20 ns
-     - 0 V
-     - 0.77 us
-     - none
+     - tt
+     - ss
+     - ff
+   * - 10 and 20 ns
+     - within 1 %
+     - within 1 %
+     - within 1 %
+   * - 30 and 40 ns
+     - within 1 %
+     - within 1 %
+     - off, back within 1 % after 0.76 / 0.81 us
    * - 50 ns
-     - 0 V
-     - 1.08 us
-     - none
+     - off, back after 0.85 us
+     - within 1 %
+     - off, back after 0.85 us
    * - 100 ns
-     - 0 V
-     - 1.73 us
-     - none
+     - off, back after 1.23 us
+     - off, back after 1.73 us
+     - off, back after 1.00 us
    * - 200 ns
-     - 0 V
-     - 2.23 us
-     - none
+     - off, back after 1.45 us
+     - off, back after 2.64 us
+     - off, back after 1.15 us
+
+The times are from EN's fall, worst of the two supplies (1.08 V).
 
 Area
 ----

@@ -423,6 +423,88 @@ every code, the quiescent current over 20 samples at tt, and kicks at every load
 (no limit cycle of the load-following bias). It did not run supply rejection, the load step,
 the dropout bench, the wake at tt and ff, noise, the trim or the model.
 
+Review of the margin work
+-------------------------
+
+The margin work (load-following bias, wake kick and window, dropout detector) was reviewed
+again on its landed commit with a whole .ci/run on 2 cores, line steps at three corners, the
+wake at ff, 1.32 V with its inner nodes saved, a 20-sample trim run and a fresh reader of the
+netlists. The findings below were mended by the detector's comparator, the charge-sharing
+kick and xcx (design notes in the error amplifier and composite netlists, failure notes
+detector-comparator, core-rows-parasitics, load-step-vout-vgp and line-step-kick-capacitor).
+Unless another run is named, the figure after the fix is from the whole ``signoff run
+signoff/sigma_rail.toml`` of the changed design on the extracted core, and the CI run that the
+README names repeats it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV31
+     - Trimmed accuracy 1.31 % at worst and load regulation 7.4 mV at ff, 85 C, 1.32 V.
+     - serious
+     - The detector's vgp lift is switched off in regulation (RV38). vout_trimmed now reads
+       0.46 % at worst (ff, VREF 0.582 V, sample 3) and load regulation 2.11 mV at worst over
+       the trim row's 30 parts (ff, VREF 0.582 V, sample 4). The cascode's room under vgn was
+       left alone, since load regulation no longer asks for it.
+     - Own row ``load_regulation`` (2.7 mV, every corner, the trim row's parts);
+       ``vout_trimmed``.
+   * - RV32
+     - A 0.24 V VIN step in 100 ns moved VOUT by up to 108 mV through xcvg on en.
+     - serious
+     - xcvg returns to VSS and the kick comes from xck, charged to VIN while disabled and
+       shared onto vgn when EN rises. The zero-load excursions fell to 55.9 to 69.0 mV, but
+       at 10 mA, 1.08 V the pass device in triode sets 110.2 mV at ss, and the row stays
+       open with four recorded attempts.
+     - Own row ``line_step``, in signoff/pending.
+   * - RV33
+     - load_undershoot_temps_ss, met before at 136.7 mV, stood in signoff/pending at 153.2 mV.
+     - serious
+     - xcx (0.94 pF, VOUT to vgp) lets M7 and M9 act on the first edge of the step. The row
+       reads 145.1 / 146.4 mV under / over at ss, 85 C, 1.08 V and is out of signoff/pending.
+     - ``load_undershoot_temps_ss`` and ``load_overshoot_temps_ss``.
+   * - RV34
+     - The wake ramp followed the process (3 V/us at ff), overshot by 44 mV and kicked vgp to
+       1.49 V, above VIN.
+     - moderate
+     - vgp is held at VIN through the kick by XMGP on a delayed enable, with a sink that keeps
+       it just below VIN, and XMSBR ends the slew boost as soon as fb returns. wake_dip reads
+       8.75 mV at worst (ss, 1.32 V), vgn peaks at 0.38 to 0.46 V and vgp at VIN. vgp still
+       rises 7 to 9 uV above VIN for about 0.1 ns at EN's edge, so the row of the gate peak
+       stays open with that figure. The ramp is still set by the amplifier's slew, not by a
+       reference soft start.
+     - ``wake_dip``; own row ``wake_gate_peak``, in signoff/pending.
+   * - RV38
+     - The detector conducted in regulation: 1.14 uA into vgp and 1.34 uA into the gate at
+       10 mA, ff, 85 C.
+     - serious
+     - The lift's supply sa is switched by a comparator on the fa cascode's current (XMYD on y
+       against XMYR on fa), so it is at VSS in regulation at every load and corner. XMGA, the
+       gate pull-up, is left on fa: switched, it cost 8 to 24 mV of load-release overshoot.
+       Recovery from dropout peaks at 1.033 V.
+     - Own row ``detector_idle`` (VIN less sa, at least 1 V, every corner and supply, zero
+       load and 10 mA); ``dropout_peak``; open item ``detector-gate-pullup``.
+   * - RV39
+     - disabled_pulldown sensed only the ladder's branch.
+     - moderate
+     - The disabled bench forces VOUT to VIN and reads the whole current into the VOUT pin at
+       each of the 32 codes; at VIN the pass device carries nothing and every pull-down path
+       sees the highest VOUT it can. 0.056 uA at worst (ff, 85 C).
+     - ``disabled_pulldown``.
+   * - RV40
+     - The analysis's A_E at 10 mA (5.5 to 21.5) disagreed with the loop bench's a_e_mag (1.29
+       to 2.89).
+     - moderate
+     - The composite table was a sweep of an earlier design; on the same design and point
+       the two agree within 3 %. A_E at 10 mA is under the plan's 4, which costs DC loop gain
+       but not margin or supply rejection (composite analysis, A_E and the loop bench).
+     - ``make loop-gain`` and its table; failure note a-e-at-load.
+
 Review of the changed wake and detector
 ---------------------------------------
 
@@ -511,3 +593,14 @@ XMKS off, harmless until the next disable recharges it. It did not run the load 
 loop, the kick, supply rejection, start-up with VIN ramped, the dropout bench, the disabled
 and quiescent-current benches, noise, the trim, the model or any mismatch sample, so the
 effect of xcx on the margin and on the inner loop is not checked here.
+
+The findings of this review were handled as follows. RV41: two more attempts were run on the
+extracted netlist of the whole run, 0.49 pF from the pass gate to VIN (no change) and up to
+1 pF from vgp to VIN (zero load down to 42.6 to 51.7 mV, 10 mA at ss unchanged at 113.9 mV);
+neither meets the row, and its entry in signoff/pending now gives this design's figures.
+RV42: the enable stage got a 42 ns RC deglitch (rhigh and cap_cmim) in front of its Schmitt
+trigger, so a pulse on EN shorter than the filter does not reach the hold, the window or the
+kick; the en_glitch bench's figures are in the datasheet. RV43: XMSBR ends the slew boost as
+soon as fb returns, which brings wake_dip to 8.75 mV at worst; the gate peak stays open as
+described under RV34. RV44: the comment was rewritten.
+
