@@ -4,9 +4,10 @@ Core layout
 The core (error amplifier, composite power transistor and pass device) is drawn by one
 KLayout script from the kit's PCells. Every device size sits in one table at the top of the
 script, copied from the schematic, so a resized device is a one-line edit and the rows and
-routing follow. The cell measures 142.1 um x 230.2 um (32,718 um2 as the sign-off measures its bounding box),
-of which 23,446 um2 is MIM capacitance. The picture below is of an earlier version, before
-the wake window's devices and the larger output capacitor; it has not been drawn again.
+routing follow. The cell measures 155.8 um x 328.1 um (51,105 um2 as the sign-off measures its bounding box),
+of which 26,587 um2 is MIM capacitance. The picture below is of an earlier version, before
+the wake window's devices, the larger output capacitor, the charge-sharing kick and the
+detector's comparator; it has not been drawn again.
 
 .. image:: core_layout.png
    :width: 400
@@ -14,8 +15,9 @@ the wake window's devices and the larger output capacitor; it has not been drawn
 Floorplan
 ---------
 
-The transistors sit in four rows at the bottom left, under the output capacitor. From the
-bottom up:
+The transistors sit in five rows at the bottom left. The first four lie under the output
+capacitor; the fifth, and the small pmos devices at the end of the fourth, reach above it, and
+the other capacitors are placed above the highest row. From the bottom up:
 
 .. list-table::
    :header-rows: 1
@@ -26,13 +28,15 @@ bottom up:
    * - 1, NMOS
      - Input pair as eight units of w = 8 um, ng = 2 in the order ABBAABBA (A is XM1, B is
        XM2), so both centroids fall in the middle, with a dummy of the same size at each
-       end. Then the tail XMT, the mirror XMNM1 and XMNM2 side by side, XMNC2, XMNR, XMNP.
+       end. Then the tail XMT, the mirror XMNM1 and XMNM2 side by side, XMNC2, XMNR, XMNP, and the
+       kick's switches XMKN and XMKS, where vgn already runs.
    * - 2, NMOS
      - Cascode bias stack XMNB1 to XMNB6 and XMNBX, XMNAB, the class-AB diodes XMDN2 and
        XMDN1 with XMDN1 next to its partner M5, XMFN, the shutdown switches, M8 next to M9, the
        standing sink on VOUT (xms2, xsd5, xms3), Rz (rhigh, w = 0.5 um, l = 28 um)
        lying along the row, and the NMOS devices of the slew boost and the dropout
-       recovery (XMSB2, XMSB3, XMSA2).
+       recovery (XMSB2, XMSBR, XMSB3, XMSA2, XMSAX), and the sink that holds vgp through the
+       kick (XMKG1, XMKG2), where vgp already runs.
    * - 3, PMOS
      - XMPR next to the folding sources XMPT1 and XMPT2, XMPN, the cascodes XMPC1 and XMPC2,
        the bias devices, XMDP2, XMFP, the switches, XMDP1 next to its partner M7, xms1,
@@ -40,7 +44,14 @@ bottom up:
        resets, detectors and bias copy of the slew boost and the dropout recovery (XMFAX,
        XMFBX, XMSB0, XMSB1, XMSK1, XMSA1, XMGA).
    * - 4, PMOS
-     - The pass device MP as one PCell of 100 fingers of 5 um (51.3 um wide).
+     - The pass device MP as one PCell of 100 fingers of 5 um (51.3 um wide), then the pmos
+       devices of the detector's comparator (XMYR, XMYP, XMSS), the kick's precharge XMKC and
+       the delay chain that releases vgp (XMWIP, XMEDP, XMEIP, XMEBP, XMEGP).
+   * - 5, NMOS
+     - The nmos devices of the comparator (XMYD, XMYX, XMYN, XMSK), XMWR and the delay chain
+       (XMWIN, XMEDN, XMEIN, XMEBN, XMEGN). Placed between rows 2 and 3 they lengthened the
+       spines of every net that joins an nmos row to a pmos row (failure note
+       core-rows-parasitics).
 
 Each row has a tie strip under it (ptap1 to VSS under the NMOS rows, ntap1 to VIN under the
 PMOS rows, inside the row's NWell), joined by Via1 to every source strap of its own net. The

@@ -4,8 +4,8 @@ Wake and recovery from dropout
 Both cases start with the error amplifier overdriven and its outputs at a rail, and both
 end when the Miller loop (VOUT, Cm, vgn, composite stage, VOUT) takes the pass gate back.
 This note sizes the parts that bring the loop into control early: the wake kick on vgn
-(xcvg to en, xcw), the slew boost on fb in its wake window, and the dropout recovery on fa (XMSA1, XMSA2,
-XMGA). None of them draws current in regulation. Figures marked schematic come from the same
+(xck, charged while disabled, with xcw), the slew boost on fb in its wake window, and the dropout recovery on fa (XMSA1, XMSA2,
+XMGA). None of them but XMGA draws current in regulation. Figures marked schematic come from the same
 benches run on the schematics (``signoff sim ... --schematic``) at the corner and point
 named; the rest are from the extracted core.
 
@@ -41,21 +41,31 @@ vgn to M5's threshold through Cm:
 which is the 0.6 V jump of VOUT at 21 mA, and the fall after it, that the design review
 recorded.
 
-The fix puts vgn near M5's threshold before the bias is up. xcvg now returns to en rather
-than VSS. Disabled, en is at VSS, so the disabled state is unchanged. Enabled, en is held at
-VIN by the enable stage's driver, an AC ground as good as VSS for the loop. On en's rising
-edge the charge on xcvg lifts vgn by
+The fix puts vgn near M5's threshold before the bias is up. xck (3.2 pF) is charged to VIN
+through XMKC while the regulator is disabled. When EN rises, XMKN (gate en) and XMKS (gate
+wkb, open while the wake window's node wk is low) connect it to vgn, and the charge is shared:
 
 .. math::
 
-   \Delta v_{gn} = V_{IN}\,\frac{C_{vg}}{C_{vgn}} \approx V_{IN} \times \frac{2.17}{7.0} = 0.33\ \mathrm{V}
-   \ \text{at 1.08 V}, \quad 0.41\ \mathrm{V}\ \text{at 1.32 V},
+   \Delta v_{gn} = V_{IN}\,\frac{C_{k}}{C_{k} + C_{vgn}} \approx V_{IN} \times \frac{3.2}{3.2 + 7.0}
+   = 0.34\ \mathrm{V}\ \text{at 1.08 V}, \quad 0.41\ \mathrm{V}\ \text{at 1.32 V},
 
-where C_vgn is all the capacitance on vgn (Cm, xcvg, xcgp, M5's gate). Nothing discharges
+where C_vgn is all the capacitance on vgn (Cm, xcvg, xcgp, M5's gate). The extracted core
+gives vgn peaks of 0.38 to 0.46 V. When wk rises at the end of the window XMKS opens and xck
+is left floating, so no loop node keeps a VIN-level plate in regulation. An earlier version
+returned xcvg itself to en, which gave the same kick but tied vgn to VIN in regulation, so a
+VIN step reached vgn (line step, failure note line-step-kick-capacitor). Nothing discharges
 vgn until the bias is up, so the loop then starts in control and the wake becomes a ramp at
-the amplifier's slew rate. A smaller kick was tried with part of xcvg returned to VSS: with
-0.8, 1.2 and 1.6 pF to en, VOUT jumped and fell back by 138, 81 and 29 mV (schematic, ss at
-1.08 V), so the whole of xcvg returns to en.
+the amplifier's slew rate.
+
+The kick reaches vgp through xcgp, and with vgp free it lifted vgp up to 0.4 V above VIN. vgp
+is therefore held at VIN by XMGP until a delayed enable (enbd falling slowly through a
+10 um long nmos into 0.6 pF, then ed, edb and eg) lets go, about 0.1 us after EN at ff and
+0.4 us at ss. XMGP could only take the kick's charge with vgp above VIN, so a sink (XMKG1 on
+en, XMKG2 on edb) holds vgp a little below VIN meanwhile and lets go one inverter before
+XMGP. At the end of the ramp XMSBR (gate fb) empties the boost's mirror node sb as soon as fb
+comes back, since sb's slow fall through its diode kept sinking vgn and carried VOUT 40 to
+50 mV past its target at ff on the extracted core.
 
 The same step reaches VOUT through Cm, by Δv_gn Cm / (Cm + 125 pF) = 11 mV into 100 pF,
 and the 900 Ohm load then takes it back down, which reads as a dip. xcw, 0.94 pF from VOUT
@@ -105,6 +115,13 @@ coupling through xcvg from the rising en give 3 to 6 uA, so it takes about 0.5 u
 which a supply edge of 0.52 V/us (0.8 to 1.32 V in 1 us) carries VOUT 0.26 V higher. The
 old design reached 1.278 V at ss, -40 C, 1.32 V, 0.1 mA, 100 pF on the schematic, and
 1.300 V at zero load into 0 pF on the extracted core.
+
+In regulation at 10 mA fa sits up to 0.31 V below VIN (ff, 85 C), where XMSA1 on VIN passed
+1.14 uA into vgp, an offset at the amplifier's output that cost 7.4 mV of load regulation.
+XMSA1's supply sa is therefore switched: XMYD, a copy of half the mirror diode, compares the
+current down the fa cascode with what XMYR (gate fa) gives, and only when VOUT is far high and
+that current has collapsed does dy rise and sa reach VIN. XMGA stays on VIN (failure note
+detector-comparator).
 
 The recovery acts once fa falls, which happens when VOUT is 80 to 100 mV above its target.
 XMSA1 (gate fa) then feeds vgp through XMSA2, a follower from en that stops sourcing about
@@ -185,8 +202,8 @@ the dropout bench on the schematic of an earlier version over 0, 0.1 and 1 mA, 0
 and both supplies put the highest peak at 1.32 V and at 0 or 0.1 mA at every corner, with
 100 pF within 5 mV of 0 pF, so the row runs the two loads at 1.32 V into 0 pF.
 
-The kick lowers supply rejection, because once enabled xcvg ties vgn to en, which the enable
-stage's driver holds at VIN. With the load-following bias the loop gain at 10 mA is higher,
-and the psrr row reads -33.2 dB at worst (ss, 85 C, 1.08 V, 100 pF), against -36.0 dB before.
+With xcvg on en the kick lowered supply rejection, because once enabled it tied vgn to VIN
+through the enable stage's driver; the psrr row read -33.2 dB at worst. xcvg now returns to
+VSS (the psrr figure of the design as it stands is in the README).
 Start-up settles in 1.90 us at worst (ss), and the disabled rows hold (gate 0.049 mV below
 VIN, pull-down 0.026 uA, disabled current 0.58 uA at ff, 85 C).

@@ -14,10 +14,15 @@ to the pass gate keep the stage's inner loop through the Miller capacitor off it
 The error amplifier runs at a low tail current at zero load, where a low gain-bandwidth holds
 the margin, and a small copy of the pass device's current raises its bias with the load. A
 small standing sink on VOUT that grows with temperature adds to the zero-load margin when hot
-(doc/failures, doc/composite_analysis.rst). At wake-up the enable edge kicks the amplifier's
-output to M5's threshold and a slew boost is open for a 3 us window, so VOUT ramps under the
-loop's control, and a detector on the amplifier's folding node brings the pass gate back when
-VIN returns from dropout (doc/wake_dropout.rst).
+(doc/failures, doc/composite_analysis.rst). A 0.94 pF capacitor from VOUT to the pull path's
+gate vgp lets the pull path act on the first edge of a load step. At wake-up a capacitor
+charged to VIN while the regulator is disabled shares its charge with the amplifier's output,
+lifting it to M5's threshold, while vgp is held at VIN until that kick has settled, and a slew
+boost is open for a 3 us window, so VOUT ramps under the loop's control. No loop capacitor has
+a VIN-level plate in regulation. A detector on the amplifier's folding node brings the pass
+gate back when VIN returns from dropout; its lift of vgp has its supply switched by a
+comparator on the folding cascode's current, so it is off in regulation at every load
+(doc/wake_dropout.rst, doc/failures/detector-comparator.rst). EN passes a 42 ns RC deglitch.
 
 ```
    VREF ──(10 kOhm bench source)──┐ INN
@@ -34,11 +39,11 @@ VIN returns from dropout (doc/wake_dropout.rst).
 | Block | File | Function |
 |---|---|---|
 | bias | spice/bias.sp | constant-gm reference with rppd, start-up that turns itself off, power-down |
-| ea | spice/ea.sp | folded-cascode error amplifier, NMOS input pair, translinear class-AB output control |
+| ea | spice/ea.sp | folded-cascode error amplifier, NMOS input pair, translinear class-AB output control, wake kick and slew boost, dropout detector with its comparator |
 | cpt | spice/cpt.sp | push-pull composite power transistor, Miller capacitor, hot standing sink, load-following amplifier bias; leaf pass: pass device and 25 pF on VOUT |
 | core | spice/core.sp | ea and cpt together, the cell to be drawn |
 | ladder | spice/ladder.sp | 90 kOhm rppd string, 32 transmission-gate taps, foot switch, feed-forward capacitor |
-| enable | spice/enable.sp | Schmitt-trigger input buffer for EN |
+| enable | spice/enable.sp | RC deglitch and Schmitt-trigger input buffer for EN |
 | trim_decoder | rtl/trim_decoder.sv, spice/trim_decoder.sp | one-hot decode of TRIM, synthesised to sg13g2 cells |
 | top level | spice/sigma_rail.sp | wiring and estimated wire loads |
 | trim procedure | trim/ | production trim in Python, shared by the tester, the model and the trim bench (doc/trim.rst) |
