@@ -37,6 +37,21 @@ def fail(message):
     sys.exit(f"composite_sweep: {message}")
 
 
+def checked_work(args, fail):
+    """The run folder, after the checks that every sweep makes of its arguments."""
+    work = Path(args.work).resolve()
+    if ROOT in work.parents or work == ROOT:
+        fail("the run folder must lie outside the repository")
+    if not 1 <= args.jobs <= (os.cpu_count() or 1):
+        fail("--jobs must lie between 1 and the machine's cores")
+    if shutil.which("ngspice") is None:
+        fail("ngspice not found")
+    for corner in args.corners:
+        if corner not in CORNERS:
+            fail(f"unknown corner {corner}")
+    return work
+
+
 def header(corner, temp=None, sample=0):
     # a sample above 0 takes the kit's mismatch libraries with that seed, as sign-off's samples do
     mos, res, cap, vdd, corner_temp = CORNERS[corner]
@@ -141,16 +156,7 @@ def main():
     parser.add_argument("--iq-out", default=str(ROOT / "doc/composite_iq_table.rst"))
     args = parser.parse_args()
 
-    work = Path(args.work).resolve()
-    if ROOT in work.parents or work == ROOT:
-        fail("the run folder must lie outside the repository")
-    if not 1 <= args.jobs <= (os.cpu_count() or 1):
-        fail("--jobs must lie between 1 and the machine's cores")
-    if shutil.which("ngspice") is None:
-        fail("ngspice not found")
-    for corner in args.corners:
-        if corner not in CORNERS:
-            fail(f"unknown corner {corner}")
+    work = checked_work(args, fail)
 
     cell_text = cells()
     if args.iq_samples:

@@ -13,6 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import composite_sweep as sweep  # noqa: E402
+from composite_table import TableError, number  # noqa: E402
 
 ROOT = sweep.ROOT
 DECKS = {
@@ -280,18 +281,6 @@ FAILED = re.compile(r"transient op started|simulation\(s\) aborted|timestep too 
                     r"no convergence|singular matrix", re.I)
 
 
-class TableError(Exception):
-    pass
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise TableError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise TableError(f"{where}: value {text} is not finite")
-    return value
 
 
 def read_runs(paths):
@@ -660,16 +649,7 @@ def main(argv=None):
         Path(args.out).write_text(text)
         return 0
 
-    work = Path(args.work).resolve()
-    if ROOT in work.parents or work == ROOT:
-        fail("the run folder must lie outside the repository")
-    if not 1 <= args.jobs <= (os.cpu_count() or 1):
-        fail("--jobs must lie between 1 and the machine's cores")
-    if shutil.which("ngspice") is None:
-        fail("ngspice not found")
-    for corner in args.corners:
-        if corner not in sweep.CORNERS:
-            fail(f"unknown corner {corner}")
+    work = sweep.checked_work(args, fail)
     extracted_path = Path(args.extracted)
     if not extracted_path.is_file():
         fail(f"{extracted_path}: no extracted core (make loop-gain extracts it)")
