@@ -4,9 +4,7 @@
 import argparse
 import concurrent.futures
 import math
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
