@@ -66,7 +66,8 @@ def header(corner, temp=None, sample=0):
         f".lib {MODELS}/cornerHBT.lib hbt_typ{mismatch}",
         f".lib {MODELS}/cornerDIO.lib dio_{mos}",
         f".include {MODELS}/sg13g2_bondpad.lib",
-        f".option seed={max(sample, 1)} method=gear reltol=1e-4",
+        # the sign-off's options, 100 GOhm from every node included: the cold operating points need it
+        f".option seed={max(sample, 1)} method=gear reltol=1e-4 rshunt=1e11",
         f".temp {temp}",
         f".param vdd={vdd}",
         ".include cells.spice",
