@@ -598,9 +598,12 @@ The findings of this review were handled as follows. RV41: two more attempts wer
 extracted netlist of the whole run, 0.49 pF from the pass gate to VIN (no change) and up to
 1 pF from vgp to VIN (zero load down to 42.6 to 51.7 mV, 10 mA at ss unchanged at 113.9 mV);
 neither meets the row, and its entry in signoff/pending now gives this design's figures.
-RV42: the enable stage got a 42 ns RC deglitch (rhigh and cap_cmim) in front of its Schmitt
-trigger, so a pulse on EN shorter than the filter does not reach the hold, the window or the
-kick; the en_glitch bench's figures are in the datasheet. RV43: XMSBR ends the slew boost as
+RV42: a 42 ns RC deglitch (rhigh and cap_cmim) in front of the enable stage's Schmitt
+trigger was tried. It rejected low pulses of 20 ns at every corner, but its slow edge into the
+trigger stopped two runs of the whole sign-off with "timestep too small" at the instant the
+trigger switched (failure note en-deglitch), so it was taken out again. Not mended: the
+behaviour is in the datasheet's integration notes, and open item ``en-glitch`` in
+signoff/pending holds it. RV43: XMSBR ends the slew boost as
 soon as fb returns, which brings wake_dip to 8.75 mV at worst; the gate peak stays open as
 described under RV34. RV44: the comment was rewritten.
 

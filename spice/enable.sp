@@ -1,16 +1,12 @@
 * enable: EN pin Schmitt trigger and en/enb drivers
 .subckt enable VIN VSS en_pin en enb
 
-* deglitch: a low or high pulse on the pin shorter than about 35 ns does not reach the trigger
-xrf en_pin en_f VSS rhigh w=0.5u l=14u b=0  ; about 42 kOhm
-xcf en_f VSS cap_cmim w=26u l=26u  ; 1 pF, 42 ns with xrf
-
 * Schmitt trigger, output low when the pin is high
-XMP1 p1 en_f VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1  ; twice the NMOS width, thresholds near mid-supply
-XMP2 sout en_f p1 VIN sg13_lv_pmos w=1u l=0.13u ng=1  ; as XMP1
+XMP1 p1 en_pin VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1  ; twice the NMOS width, thresholds near mid-supply
+XMP2 sout en_pin p1 VIN sg13_lv_pmos w=1u l=0.13u ng=1  ; as XMP1
 XMP3 p1 sout VSS VIN sg13_lv_pmos w=0.5u l=0.13u ng=1  ; feedback sets the falling threshold
-XMN1 n1 en_f VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; minimum L, no static current at either rail
-XMN2 sout en_f n1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; as XMN1
+XMN1 n1 en_pin VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; minimum L, no static current at either rail
+XMN2 sout en_pin n1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; as XMN1
 XMN3 n1 sout VIN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; feedback sets the rising threshold
 
 * buffer

@@ -57,3 +57,31 @@ and 38.3 to 46.2 uA (sigma 2.43 uA).
 A slip met on the way: with only XMPT1 narrowed, the two folding sources differed by 1 uA and
 the iq bench settled at 0.867 V with the amplifier's input 22 mV apart, which the loop bench's
 operating point did not show. The folding sources are changed together.
+
+After the detector and kick change
+----------------------------------
+
+The fixed-seed samples are drawn device by device, so every device added to the netlist
+draws a new set of parts. With the detector's comparator, the charge-sharing kick and XMSBR
+the same 20-sample run (``signoff sim signoff/sigma_rail.toml iq --corner tt_1p20V_27C
+--samples 20``, extracted core) gave 40.2 to 56.0 uA, three samples over 50 uA, and an earlier
+netlist of the same change 48.4 uA at worst: the design's spread had not changed, but the
+earlier draws had been kind to it. In the worst sample M9 carried 20.7 uA against 12.5 uA in
+sample 1, and M7 2.58 against 1.75 uA, so both the translinear loop and the 1:5 mirror under
+M7 carry the spread (extra sources put in the extracted netlist's copy of that run). The new
+devices draw under 0.1 uA in regulation.
+
+Attempts, each on copies of the extracted netlists of that run (iq at the failing sample, and
+the thinnest points of the rows they touch):
+
+1. XMDP1 wider (8 to 10 um) and the sink xms3 narrower (4 um): 47.4 uA at the worst sample,
+   but the zero-load margin fell to 41.0 degrees (ff, 85 C, 1.32 V, sample 6), the kick rang
+   at 0.27 and the load step at ss, 85 C, 1.08 V undershot by 153.1 mV.
+2. XMDP1 and XMDP2 at four times the area and the same W/L: 47.6 uA, margin 45.3 degrees,
+   kick 0.21, but 151.4 mV of undershoot; with xcx at 1.35 pF the undershoot came back to
+   148.6 mV and the kick rang at 0.23.
+3. The whole translinear loop (XMDP1, XMDP2, XMFP, M7) at twice the area: 38.7 to 51.0 uA over
+   the 20 samples; at four times, the inner loop rang (kick 1.09 at ss, 0 pF).
+4. XMFP at four times and the diodes at twice their area, with M8 drawn as two series pairs of
+   M9's finger (four times its area): 39.3 to 48.4 uA, but the kick at tt, 1 mA, 0 pF rang at
+   1.04; M8's pairs alone gave 40.0 to 48.7 uA and the same ring (1.02).

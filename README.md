@@ -22,7 +22,7 @@ boost is open for a 3 us window, so VOUT ramps under the loop's control. No loop
 a VIN-level plate in regulation. A detector on the amplifier's folding node brings the pass
 gate back when VIN returns from dropout; its lift of vgp has its supply switched by a
 comparator on the folding cascode's current, so it is off in regulation at every load
-(doc/wake_dropout.rst, doc/failures/detector-comparator.rst). EN passes a 42 ns RC deglitch.
+(doc/wake_dropout.rst, doc/failures/detector-comparator.rst).
 
 ```
    VREF ──(10 kOhm bench source)──┐ INN
@@ -43,7 +43,7 @@ comparator on the folding cascode's current, so it is off in regulation at every
 | cpt | spice/cpt.sp | push-pull composite power transistor, Miller capacitor, hot standing sink, load-following amplifier bias; leaf pass: pass device and 25 pF on VOUT |
 | core | spice/core.sp | ea and cpt together, the cell to be drawn |
 | ladder | spice/ladder.sp | 90 kOhm rppd string, 32 transmission-gate taps, foot switch, feed-forward capacitor |
-| enable | spice/enable.sp | RC deglitch and Schmitt-trigger input buffer for EN |
+| enable | spice/enable.sp | Schmitt-trigger input buffer for EN |
 | trim_decoder | rtl/trim_decoder.sv, spice/trim_decoder.sp | one-hot decode of TRIM, synthesised to sg13g2 cells |
 | top level | spice/sigma_rail.sp | wiring and estimated wire loads |
 | trim procedure | trim/ | production trim in Python, shared by the tester, the model and the trim bench (doc/trim.rst) |
