@@ -199,47 +199,46 @@ At ss, -40 C the pass device's leakage is a few pA, as small as the 100 GOhm tha
 simulator puts from every node to ground to settle the operating point, so the floating level
 there is not a property of the part; at the other corners the leakage is far larger.
 
-Short pulses on EN
-~~~~~~~~~~~~~~~~~~
+Short low pulses on EN
+~~~~~~~~~~~~~~~~~~~~~~
 
-EN passes through a 42 ns RC filter (rhigh and a MIM capacitor) before its Schmitt trigger. A
-low pulse of 20 ns or less, with 1 ns edges through 1 kOhm, leaves VOUT untouched at every
-corner and supply. Longer pulses reach the trigger first at ff, where the filter's passives
-are fastest: 30 ns switches the regulator off there, 50 ns at tt, and ss rides through 50 ns.
-A pulse that gets through turns the regulator off for the whole wake that follows, so VOUT
-falls towards 0 V with a 1 mA load and comes back as from a full wake. The filter delays the
-wake by about 40 ns, which the wake-up figure includes.
+EN has no deglitch. A low pulse of 2 ns or more, with 1 ns edges through 1 kOhm, disturbs
+VOUT at every corner, and from about 5 ns on it turns the regulator off: the wake then starts
+again, with its delayed release of vgp, its wake window and its kick, and VOUT falls with the
+load until the new wake has brought it back. From 20 ns on VOUT falls to 0 V with a 1 mA load
+and the recovery is a whole wake. EN must be driven free of glitches, or filtered by the
+logic that drives it. A 42 ns RC filter in front of the trigger was tried and taken out
+(failure note en-deglitch).
 
 .. list-table:: One low pulse on EN, 1 mA into 100 pF (en_glitch bench with ``--at
-   vdd=1.08,1.32 --at pulse=...``, every corner)
+   vdd=1.08,1.32 --at pulse=...``, every corner), lowest VOUT and time back within 1 % after
+   EN falls, worst of the three corners and two supplies
    :header-rows: 1
 
    * - Low time
-     - tt
-     - ss
-     - ff
-   * - 10 and 20 ns
-     - within 1 %
-     - within 1 %
-     - within 1 %
-   * - 30 and 40 ns
-     - within 1 %
-     - within 1 %
-     - off, back within 1 % after 0.76 / 0.81 us
+     - Lowest VOUT
+     - Back within 1 %
+   * - 2 ns
+     - 0.528 V (ff, 1.32 V)
+     - 0.62 us
+   * - 5 ns
+     - 0.219 V (ff, 1.32 V)
+     - 1.14 us (ss, 1.32 V)
+   * - 10 ns
+     - 0.019 V (ff, 1.08 V)
+     - 1.24 us (ss, 1.08 V)
+   * - 20 ns
+     - 0 V
+     - 0.73 us
    * - 50 ns
-     - off, back after 0.85 us
-     - within 1 %
-     - off, back after 0.85 us
+     - 0 V
+     - 1.12 us
    * - 100 ns
-     - off, back after 1.23 us
-     - off, back after 1.73 us
-     - off, back after 1.00 us
+     - 0 V
+     - 2.07 us
    * - 200 ns
-     - off, back after 1.45 us
-     - off, back after 2.64 us
-     - off, back after 1.15 us
-
-The times are from EN's fall, worst of the two supplies (1.08 V).
+     - 0 V
+     - 2.55 us
 
 Area
 ----

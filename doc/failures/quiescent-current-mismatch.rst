@@ -85,3 +85,10 @@ the thinnest points of the rows they touch):
 4. XMFP at four times and the diodes at twice their area, with M8 drawn as two series pairs of
    M9's finger (four times its area): 39.3 to 48.4 uA, but the kick at tt, 1 mA, 0 pF rang at
    1.04; M8's pairs alone gave 40.0 to 48.7 uA and the same ring (1.02).
+
+As kept: none of the four. Each either cost the zero-load margin, the load step or the kick's
+stability, rows that are met, so the design keeps its class-AB sizes, and the row over 20
+samples is missed on the changed design's draw (40.2 to 56.0 uA, three samples over 50 uA,
+43.25 uA nominal). The spread that needs bringing down is M9's through M7: a matched M8 of
+larger area held it (40.0 to 48.7 uA) but made the inner loop ring at tt, 1 mA, 0 pF, so the
+mirror node n8's capacitance and the inner loop have to be worked out together.

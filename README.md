@@ -52,74 +52,53 @@ comparator on the folding cascode's current, so it is off in regulation at every
 
 ## Results
 
-The figures come from the CI run of commit 03c94c6 (`.ci/run` on a fresh clone with an empty
-HOME, 23 minutes on 8 cores: `signoff run signoff/sigma_rail.toml` SIGNOFF OPEN with only
-pending rows failing, `signoff run signoff/core.toml` SIGNOFF PASS), on the extracted core with
-the other blocks as schematics, at tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C with every point
-of each row's sweep and its mismatch samples. Each is the worst over the three corners. The
-model rows come from the Python model with its parameters from block runs in the same sign-off,
-the logic rows from Icarus and the OpenROAD flow. doc/datasheet.rst holds the whole table with
-minimum, typical and maximum, generated from that run, with its plots. Later commits change
-documents, benches and rows, and no device. The core is drawn (142.1 um by 230.2 um, 32,718 um2, DRC clean, LVS matched,
-doc/core_layout.rst), and its own configuration passes.
+The figures come from the CI run of commit 5221eb3 (`.ci/run` on a fresh clone with an empty
+HOME, on 8 cores), on the extracted core with the other blocks as schematics, at tt_1p20V_27C,
+ss_1p08V_m40C and ff_1p32V_85C with every point of each row's sweep and its mismatch samples.
+Each is the worst over the three corners. That run ends in SIGNOFF FAIL for the regulator,
+because the project's own row of quiescent current over 20 mismatch samples, met before on
+another draw of parts, is missed (below); every other failing row stands in signoff/pending.
+`signoff run signoff/core.toml` passes. doc/datasheet.rst holds the whole table with minimum,
+typical and maximum, generated from that run. The core is drawn (155.8 um by 328.1 um, 51,105
+um2, DRC clean, LVS matched, doc/core_layout.rst).
 
 | Row | Limit | Worst figure | Corner and point |
 | --- | --- | --- | --- |
-| vout_trimmed, 30 parts each trimmed once | 1.5 % | 1.31 % | ff, VREF 0.582 V, sample 4, 1.32 V, 85 C, 10 mA |
-| quiescent_current | 50 uA | 43.2 uA | tt |
-| quiescent current, 20 mismatch samples (own row) | 50 uA | 48.0 uA (39.3 to 48.0) | tt, sample 6 |
-| load_undershoot / load_overshoot | 150 mV | 145.3 / 143.3 mV | ff, 1.08 V / ss, 1.08 V |
-| load step at the other two temperatures (own rows) | 150 mV | 153.2 mV under, missed, pending; 142.6 mV over | ss, 85 C, 1.08 V |
-| load step with no load capacitor (own rows) | 150 mV | 161.1 / 162.3 mV, missed, pending | ss, 85 C, 1.08 V |
-| phase_margin | 45 deg | 48.1 deg | ff, 0 mA, 100 pF, 85 C, 1.32 V |
-| phase margin, 8 mismatch samples at zero load into 100 pF (own row) | 45 deg | 46.5 deg | ff, 85 C, 1.32 V, sample 8 |
-| kick_ring (own row) | 0.23 | 0.187 | ff, 0 mA, 100 pF |
-| wake_up | 3 us | 2.23 us | ss, 1.08 V |
-| wake inrush / dip (own rows) | 10 mA / 9 mV | 1.44 mA / 46.2 mV, dip missed, pending | ff, 1.32 V |
-| recovery from dropout, VOUT peak (own row) | 1.05 V | 1.003 V | ss, 1.32 V, zero load, 0 pF |
-| startup | 3 us | 1.90 us | ss |
-| psrr | -25 dB | -33.2 dB | ss, 100 pF, 85 C, 1.08 V |
-| model_yield | 99 % | 100 % of 2000 modelled parts | every corner |
-| model_curve | 1.5 mV | 0.0033 mV | tt |
-| function_typ / function_all | 2 % | 0.07 % at tt, 0.93 % over all | ff, 0 pF |
-| trim_monotonic | 0.001 mV | 2.90 mV | ss |
-| trim_range_low / high | 0.855 / 0.945 V | 0.851 / 0.948 V | tt / ss |
-| disabled_gate / disabled_pulldown | 10 mV / 1 uA | 0.05 mV / 0.026 uA | ff |
-| disabled_current (stretch) | 2 uA | 0.58 uA | ff |
-| output_noise (stretch) | 60 uV | 50.0 uV, an estimate from .noise | ff, 10 mA |
-| quiescent current over temperature (stretch, own rows) | 50 uA | 56.8 uA at tt, 85 C; 79.4 uA at ff, 85 C | each corner at -40, 27 and 85 C |
-| logic_bench / logic_reset | 0 / 0 | 0 failures / 0 unknown outputs | Icarus, RTL and gate netlist |
-| flow_routing | 0 | 0 violations | OpenROAD flow, routed |
-| setup and hold slack, slow and fast, 5 % derate | 0 ns | 4.31 ns worst (hold, fast) | OpenROAD and OpenSTA |
+| vout_trimmed, 30 parts each trimmed once | 1.5 % | 0.45 % | ff, VREF 0.618 V |
+| load regulation of the same parts, 0 to 10 mA (own row) | 2.7 mV | 2.22 mV | ff, VREF 0.582 V, sample 4 |
+| quiescent_current | 50 uA | 43.3 uA | tt |
+| quiescent current, 20 mismatch samples (own row) | 50 uA | 56.0 uA (40.2 to 56.0), missed | tt, sample 5 |
+| load_undershoot / load_overshoot | 150 mV | 136.5 / 143.6 mV | ff, 1.08 V / ss, 1.08 V |
+| load step at the other two temperatures (own rows) | 150 mV | 145.1 / 146.4 mV | ss, 85 C, 1.08 V |
+| load step with no load capacitor (own rows) | 150 mV | 198.8 / 164.8 mV, missed, pending | ss, 85 C |
+| phase_margin | 45 deg | 48.6 deg | ff, 0 mA, 100 pF, 85 C, 1.32 V |
+| phase margin, 8 mismatch samples at zero load into 100 pF (own row) | 45 deg | 47.3 deg | ff, 85 C, 1.32 V |
+| kick_ring (own row) | 0.23 | 0.217 | ss, 1 mA, 0 pF |
+| wake_up | 3 us | 2.59 us | ss, 1.08 V |
+| wake inrush / dip (own rows) | 10 mA / 9 mV | 1.37 mA / 8.75 mV | ff, 1.32 V / ss, 1.32 V |
+| vgn and vgp after EN at or below VIN (own row) | 0 mV | -0.01 mV (10 uV above VIN at EN's edge), pending | ss, 1.32 V |
+| recovery from dropout, VOUT peak (own row) | 1.05 V | 1.033 V | ss, 1.32 V, zero load |
+| dropout detector's lift idle in regulation (own row) | 1000 mV | 1080 mV | every corner, 0 and 10 mA |
+| line step, 0.24 V in 100 ns (own row) | 27 mV | 109.9 mV, missed, pending | ss, 10 mA, 100 pF |
+| psrr | -25 dB | -27.4 dB | ss, 100 pF, 85 C, 1.08 V |
+| model_yield / model_curve | 99 % / 1.5 mV | 100 % / 0.031 mV | every corner / tt |
+| function_typ / function_all | 2 % | 0.04 % at tt, 0.33 % over all | ff, 100 pF |
+| trim_monotonic, range low / high | 0.001 mV, 0.855 / 0.945 V | 2.90 mV, 0.854 / 0.948 V | ss; ff / ss |
+| disabled_gate / disabled_pulldown (VOUT forced to VIN, whole pin current) | 10 mV / 1 uA | 0.05 mV / 0.056 uA | ff |
+| disabled_current / output_noise (stretch) | 2 uA / 60 uV | 0.64 uA / 45.0 uV | ff / ss |
+| logic, routing, slack | 0 | 0 failures, 0 violations, 4.31 ns worst slack | Icarus, OpenROAD |
 
-Every figure but the model and logic rows is from the transistors with the core extracted and
-the other blocks as schematics. Four planted faults stand in the configurations and are caught
-in the same run: two ladder taps swapped (trim_monotonic), one trim unit drawn twice as long
-(model_curve), the decoder comparing four bits of the code (logic_bench), and one unit of the
-input pair drawn with its gate on the other input in the core's layout (LVS, in
-signoff/core.toml).
+The detector's lift is now off in regulation, so the trimmed error fell from 1.31 % to
+0.45 % and load regulation from 7.4 mV to 2.2 mV. Supply rejection at 100 kHz, 10 mA lost
+margin (-33.2 to -27.4 dB at ss, 85 C): xcvg on en had acted as a feed-forward from VIN at
+load. The quiescent current over mismatch is the open problem: the spread comes from M9's
+standing current through the translinear loop and the 1:5 mirror, the earlier 48.0 uA was one
+draw, and four attempts to narrow it cost the margin, the load step or the kick
+(doc/failures/quiescent-current-mismatch.rst).
 
-The worst trimmed error, 1.31 %, comes mostly from load regulation at ff, 85 C, where VOUT
-falls by 7.4 to 8.7 mV from zero load to 10 mA (design review RV26, open). The load kick at
-zero load into 100 pF with slow devices and fast passives at 1.08 V and -40 C, which rang at
-0.247 before the load-following bias, rings at 0.132 (the CI run's kick deck of the ss corner at
-that point with the bcs resistor, capacitor and bipolar libraries, extracted core, run once
-outside CI).
-
-CI time on 2 cores, from the run folders of that CI run (each run's first and last file time,
-summed and halved, with the serial parts added): the sign-off's runs sum to 8,845 s (loop
-2,979, trim 1,606, kick 1,057, load step 728, iq 625, disabled 409, dropout 304, trim sweep
-225, function 189, model 169, psrr 145, start-up 142, wake 125, noise 79, flow 63), so about
-74 minutes on 2 cores, and the planted faults (155 s on 8 cores), the core's configuration
-(45 s), `make sim` and the build add about 5 minutes, about 79 minutes in all. The runs were
-timed on a loaded machine of 8 cores, so the per-run times are if anything high.
-
-Still open in the design, each in signoff/pending: the load step at ss, 85 C into 100 pF and
-into 0 pF, the end of the wake ramp (dip), vgp kicked above VIN at wake-up, load regulation at
-ff, 85 C, line steps through the wake kick's capacitor (row line_step, 127.8 mV against 27 mV
-at worst, run after the CI run above), a glitch on EN, and the crossings. The operating point
-of the disabled state at ss, -40 C does not converge in two benches. The 3.3 V variant is not
-started.
+Still open in the design, each in signoff/pending: the load step into 0 pF, the line step,
+vgp's 10 uV above VIN at EN's edge, XMGA's current in regulation at 10 mA, a glitch on EN,
+and the crossings. The 3.3 V variant is not started.
 
 ## Use
 
