@@ -96,6 +96,14 @@ standing current through the translinear loop and the 1:5 mirror, the earlier 48
 draw, and four attempts to narrow it cost the margin, the load step or the kick
 (doc/failures/quiescent-current-mismatch.rst).
 
+CI time on 2 cores, from the run folders of that CI run (each run's first and last file time,
+summed and halved, with the serial parts added): the sign-off's runs sum to 9,233 s (loop
+3,195, trim 1,747, kick 1,036, load step 733, iq 510, line step 335, disabled 287, dropout 214,
+trim sweep 201, function 196, psrr 181, model 170, start-up 150, wake 125, noise 94, flow 59),
+so about 77 minutes on 2 cores, and the planted faults, the core's configuration, `make sim`
+and the build add about 5 minutes, about 82 minutes in all. The runs were timed on a machine
+of 8 cores with other runs beside them, so the per-run times are if anything high.
+
 Still open in the design, each in signoff/pending: the load step into 0 pF, the line step,
 vgp's 10 uV above VIN at EN's edge, XMGA's current in regulation at 10 mA, a glitch on EN,
 and the crossings. The 3.3 V variant is not started.
