@@ -5,7 +5,7 @@ CONFIG := signoff/sigma_rail.toml
 CORE_CONFIG := signoff/core.toml
 CORNER ?= tt_1p20V_27C
 
-.PHONY: all netlists layout rules unit sim test composite loop-gain crossings datasheet clean
+.PHONY: all netlists layout rules unit sim test composite loop-gain iq-sensitivity crossings datasheet clean
 
 all: netlists layout
 
@@ -53,6 +53,11 @@ composite: netlists
 loop-gain: netlists layout
 	signoff extract $(CONFIG) core --to build/loop_gain/extract
 	$(PYTHON) scripts/loop_gain.py --extracted build/loop_gain/extract/core.spice
+
+# quiescent current against each transistor's threshold, on the extracted core
+iq-sensitivity: netlists layout
+	signoff extract $(CONFIG) core --to build/iq_sensitivity/extract
+	$(PYTHON) scripts/iq_sensitivity.py --extracted build/iq_sensitivity/extract/core.spice $(IQ_SENSITIVITY_ARGS)
 
 crossings: netlists
 	$(PYTHON) scripts/crossings.py

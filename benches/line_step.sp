@@ -18,6 +18,7 @@ rt1 0 trim1 1k
 rt0 0 trim0 1k
 
 xdut vin 0 vref en trim4 trim3 trim2 trim1 trim0 vout sigma_rail
+.include benches/include/nodeset_on.sp
 iload vout 0 {iload}
 cl vout 0 {cload + 1f}
 

@@ -11,6 +11,10 @@ cref vref 0 0.5p
 ven en_src 0 {vdd}
 ren en_src en 1k
 xdut vin 0 vref en trim4 trim3 trim2 trim1 trim0 vout sigma_rail
+.include benches/include/nodeset_on.sp
+* with the bias and the amplifier's reference too: at ss, zero load, the operating point was found
+* only by the transient fallback without them (the same line stops kick and load step at ss)
+.nodeset v(xdut.xbias.nbias)=0.3 v(xdut.xcore.xea_nb)=0.3 v(xdut.xcore.xea_tail)=0.3
 iload vout 0 {iload}
 
 .control

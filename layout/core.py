@@ -15,8 +15,14 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 DEVICES = {
     "XMPR": ("pmos", 8, 1, 2, "ib_ea", "ib_ea", "VIN"),
     "XMPRX": ("pmos", 0.5, 0.13, 1, "ib_ea", "en", "VIN"),
-    "XMPN": ("pmos", 4, 1, 1, "nb", "ib_ea", "VIN"),
-    "XMNR": ("nmos", 2, 2, 1, "nb", "nb", "VSS"),
+    "XMPN1": ("pmos", 4, 1, 1, "nb", "ib_ea", "pnm"),
+    "XMPN2": ("pmos", 4, 1, 1, "nb", "ib_ea", "pnm"),
+    "XMPN3": ("pmos", 4, 1, 1, "pnm", "ib_ea", "VIN"),
+    "XMPN4": ("pmos", 4, 1, 1, "pnm", "ib_ea", "VIN"),
+    "XMNR1": ("nmos", 2, 2, 1, "nb", "nb", "nrm"),
+    "XMNR2": ("nmos", 2, 2, 1, "nb", "nb", "nrm"),
+    "XMNR3": ("nmos", 2, 2, 1, "nrm", "nb", "VSS"),
+    "XMNR4": ("nmos", 2, 2, 1, "nrm", "nb", "VSS"),
     "XMNRX": ("nmos", 0.5, 0.13, 1, "nb", "enb", "VSS"),
     "XMT": ("nmos", 10, 2, 5, "tail", "nb", "VSS"),
     "XM1": ("nmos", 32, 2, 8, "fa", "inp", "tail"),
@@ -136,11 +142,11 @@ WIDE = {"VIN": 2.0, "VSS": 1.0, "VOUT": 2.0}
 PAIR = "ABBAABBA"
 UNIT = {"A": "XM1/4", "B": "XM2/4"}
 ROWS = [
-    ("nmos", ["dummy", *(UNIT[unit] for unit in PAIR), "dummy", "XMT", "XMNM1", "XMNM2", "XMNC2", "XMNR", "XMNP", "XMKN", "XMKS"]),
+    ("nmos", ["dummy", *(UNIT[unit] for unit in PAIR), "dummy", "XMT", "XMNM1", "XMNM2", "XMNC2", "XMNR1", "XMNR2", "XMNR3", "XMNR4", "XMNP", "XMKN", "XMKS"]),
     ("nmos", ["XMNB1", "XMNB2", "XMNB3", "XMNB4", "XMNB5", "XMNB6", "XMNBX", "XMNAB", "XMDN2", "XMDNX", "XMDN1", "xm5",
               "XMFN", "XMGN", "XMNRX", "xm8", "xm9", "xsd4", "xms2", "xsd5", "xms3", "xma2", "xma3", "xrz",
               "XMSB2", "XMSBR", "XMSB3", "XMSA2", "XMSAX", "XMKG1", "XMKG2"]),
-    ("pmos", ["XMPR", "XMPT1", "XMPT2", "XMPN", "XMPC1", "XMPC2", "XMPB", "XMPAB", "XMPP1", "XMPP2",
+    ("pmos", ["XMPR", "XMPT1", "XMPT2", "XMPN1", "XMPN2", "XMPN3", "XMPN4", "XMPC1", "XMPC2", "XMPB", "XMPAB", "XMPP1", "XMPP2",
               "XMDP2", "XMFP", "XMGP", "XMPRX", "XMPPX", "XMDPX", "XMDP1", "xm7", "xms1", "xmib", "xmb1", "xm6", "xsd1", "xsd2", "xsd3", "xma1",
               "XMFAX", "XMFBX", "XMWS", "XMWT", "XMSB0", "XMSB1", "XMSK1", "XMSA1", "XMGA"]),
     ("pmos", ["xmp", "XMYR", "XMYP", "XMSS", "XMKC", "XMWIP", "XMEDP", "XMEIP", "XMEBP", "XMEGP"]),

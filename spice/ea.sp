@@ -6,8 +6,17 @@ XMPR  ib_ea ib_ea VIN VIN sg13_lv_pmos w=8u l=1u ng=2     $ two 0.5 uA units, wi
 XMPRX ib_ea en VIN VIN sg13_lv_pmos w=0.5u l=0.13u
 
 * nmos reference, 0.5 uA
-XMPN  nb ib_ea VIN VIN sg13_lv_pmos w=4u l=1u
-XMNR  nb nb VSS VSS sg13_lv_nmos w=2u l=2u                $ nmos unit, 0.5 uA
+* XMPN and XMNR are each four of their mirror's unit, two in series twice: the same W/L at four
+* times the area, so their threshold mismatch, which every amplifier and class-AB current follows,
+* is halved (each moved the 20-sample quiescent current by about 1 uA a sigma)
+XMPN1 nb ib_ea pnm VIN sg13_lv_pmos w=4u l=1u          $ upper pair
+XMPN2 nb ib_ea pnm VIN sg13_lv_pmos w=4u l=1u
+XMPN3 pnm ib_ea VIN VIN sg13_lv_pmos w=4u l=1u         $ lower pair
+XMPN4 pnm ib_ea VIN VIN sg13_lv_pmos w=4u l=1u
+XMNR1 nb nb nrm VSS sg13_lv_nmos w=2u l=2u               $ nmos unit, 0.5 uA through the four
+XMNR2 nb nb nrm VSS sg13_lv_nmos w=2u l=2u
+XMNR3 nrm nb VSS VSS sg13_lv_nmos w=2u l=2u
+XMNR4 nrm nb VSS VSS sg13_lv_nmos w=2u l=2u
 XMNRX nb enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * input pair and tail

@@ -15,7 +15,8 @@ cl vout 0 {cload + 1f}
 + @n.xdut.xladder.xmfoot.nsg13_lv_nmos[ids]
 + @n.xdut.xbias.xmp3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp4.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xmp5.nsg13_lv_pmos[ids] @n.xdut.xbias.xms3.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xea.xmpr.nsg13_lv_pmos[ids] @n.xdut.xcore.xea.xmpn.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xea.xmpr.nsg13_lv_pmos[ids] @n.xdut.xcore.xea.xmpn1.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xea.xmpn2.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xea.xmpb.nsg13_lv_pmos[ids] @n.xdut.xcore.xea.xmpp2.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xea.xmt.nsg13_lv_nmos[ids]
 + @n.xdut.xcore.xea.xmpt1.nsg13_lv_pmos[ids] @n.xdut.xcore.xea.xmpt2.nsg13_lv_pmos[ids]
@@ -39,7 +40,9 @@ meas tran i_bias_p4 avg @n.xdut.xbias.xmp4.nsg13_lv_pmos[ids] from=15u to=20u
 meas tran i_bias_p5 avg @n.xdut.xbias.xmp5.nsg13_lv_pmos[ids] from=15u to=20u
 meas tran i_bias_s3 avg @n.xdut.xbias.xms3.nsg13_lv_pmos[ids] from=15u to=20u
 meas tran i_ea_pr avg @n.xdut.xcore.xea.xmpr.nsg13_lv_pmos[ids] from=15u to=20u
-meas tran i_ea_pn avg @n.xdut.xcore.xea.xmpn.nsg13_lv_pmos[ids] from=15u to=20u
+* XMPN is two parallel stacks; the upper pair carries the whole current
+let i_pn = @n.xdut.xcore.xea.xmpn1.nsg13_lv_pmos[ids] + @n.xdut.xcore.xea.xmpn2.nsg13_lv_pmos[ids]
+meas tran i_ea_pn avg i_pn from=15u to=20u
 meas tran i_ea_pb avg @n.xdut.xcore.xea.xmpb.nsg13_lv_pmos[ids] from=15u to=20u
 meas tran i_ea_pp avg @n.xdut.xcore.xea.xmpp2.nsg13_lv_pmos[ids] from=15u to=20u
 meas tran i_ea_tail avg @n.xdut.xcore.xea.xmt.nsg13_lv_nmos[ids] from=15u to=20u

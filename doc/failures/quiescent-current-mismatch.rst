@@ -86,9 +86,119 @@ the thinnest points of the rows they touch):
    M9's finger (four times its area): 39.3 to 48.4 uA, but the kick at tt, 1 mA, 0 pF rang at
    1.04; M8's pairs alone gave 40.0 to 48.7 uA and the same ring (1.02).
 
-As kept: none of the four. Each either cost the zero-load margin, the load step or the kick's
-stability, rows that are met, so the design keeps its class-AB sizes, and the row over 20
-samples is missed on the changed design's draw (40.2 to 56.0 uA, three samples over 50 uA,
-43.25 uA nominal). The spread that needs bringing down is M9's through M7: a matched M8 of
-larger area held it (40.0 to 48.7 uA) but made the inner loop ring at tt, 1 mA, 0 pF, so the
-mirror node n8's capacitance and the inner loop have to be worked out together.
+5. M8 at 2 by 1 um (four times its area at the same W/L): 33.8 to 41.2 uA, but M9's standing
+   current fell to about 6 uA (the longer M8 has another threshold) and the load release
+   overshot by 151.8 mV; with M9 at 9 fingers to restore it, 37.2 to 47.6 uA, but the kick rang
+   at 1.02 at tt, 1 mA, 0 pF (n8's capacitance again); at 7 fingers the overshoot at ss,
+   -40 C, 1.08 V was 150.3 mV.
+
+None of the five was kept: each cost a met row (the zero-load margin, a load step or the
+kick), and each worked on the class-AB devices, which sit in the inner loop.
+
+Where the spread comes from
+---------------------------
+
+A sensitivity run then asked each transistor in turn (``make iq-sensitivity``:
+scripts/iq_sensitivity.py steps a source in series with each gate of the extracted core and of
+the schematic enable, bias and ladder by that device's threshold sigma from the kit's mismatch
+library, on the nominal operating point at zero load). On the design of 5221eb3 it gave a
+root sum of squares of 3.09 uA (core 2.34, bias 2.02) against the sampled sigma of 4.32 uA (the
+kit's samples also move mobility, W and L, and weak inversion skews the spread upwards). The
+largest steps were not in the inner loop but in the reference chain that every amplifier and
+class-AB current follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device (5221eb3, extracted core)
+     - Threshold sigma, mV
+     - Supply current, uA a sigma
+   * - bias XMN1 (2 by 2 um; the constant-gm current moves 2 % a mV of XMN1 to XMN2 offset)
+     - 1.95
+     - -1.65
+   * - ea XMNR, the nmos reference diode (2 by 2 um)
+     - 1.95
+     - -1.52
+   * - cpt M8 (1 by 0.5 um)
+     - 5.52
+     - -0.96
+   * - ea XMPN, the pmos copy into XMNR (4 by 1 um)
+     - 1.10
+     - -0.94
+   * - bias XMP3 / XMP4 (2 by 2 um)
+     - 1.10
+     - +0.64 / -0.61
+   * - bias XMO1 / XMO2, the output sinks (2 by 2 um)
+     - 1.95
+     - +0.49 / +0.38
+   * - ea XMFP; XMNAB's two units; XMDP1
+     - 1.83; 1.95; 1.27
+     - -0.41; +0.40 each; +0.32
+
+XMNR's step reaches M9 more than in proportion: M7 follows the square of the vbp branch
+current over XMFP's share of the output branch, and that branch is the folding source less half
+the tail, both set from nb. In the worst sample (5) XMNR and M8 sat 2.05 and 2.07 sigma off, and
+the first-order sum over all devices gave +9.6 uA of the +12.7 uA sampled.
+
+The mend
+--------
+
+- bias: XMN1, XMN2, XMP3, XMP4, XMO1 and XMO2 at four times their area (L 4 um, the same W/L),
+  XMP5 and XMS3 at XMP3's length so that their ratios hold;
+- ea: XMNR and XMPN each as four of the mirror's unit, two in series twice: the same W/L at
+  four times the area. A single 4 by 4 um XMNR moved the nominal current from 43.25 to
+  32.6 uA (the threshold depends on L), so the composite keeps the unit.
+
+Screened first on copies of the extracted netlists of the 20-sample run (the composites add
+devices, so those copies draw new parts):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant (screen)
+     - Nominal, uA
+     - 20 samples, uA (sigma)
+     - Load step at ss, 85 C, 1.08 V, mV (under / over)
+   * - as 5221eb3
+     - 43.25
+     - 40.2 to 56.0 (4.32)
+     - 145.1 / 146.4
+   * - bias at four times
+     - 42.64
+     - 39.3 to 54.6 (3.82)
+     - 145.3 / 146.4
+   * - XMNR and XMPN composites
+     - 43.97
+     - 38.6 to 49.9 (2.98)
+     -
+   * - both, kept
+     - 43.36
+     - 39.3 to 48.0 (2.30)
+     - 147.5 / 140.5
+   * - both, with XMNAB's units also as composites and XMDP1 at 5 um to restore M7
+     - 43.01
+     - 40.9 to 46.6 (1.84)
+     - 152.8 / 134.0
+   * - bias with K = 8 as well (R 1.4 times)
+     - 42.79
+     - 38.9 to 47.3 (2.22)
+     -
+
+XMNAB's composites were not taken: the series pairs carry 11 % less at vbp's level, and even
+with M7's current restored by XMDP1 the undershoot grew past its limit. K = 8 bought 4 % of the
+sigma for a longer resistor. On the kept variant the remaining first-order spread is 2.12 uA, led
+by M8 (0.98 uA a sigma) and XMN1 (0.83).
+
+On the drawn design (core redrawn by layout/core.py, DRC clean, LVS matched, core configuration
+passing), ``signoff run signoff/sigma_rail.toml`` gave 43.26 uA nominal and 40.1 to 47.3 uA over
+the 20 samples: the row is met again, on a new draw of parts, by a spread that is the design's
+and not the draw's. The rows it touches, before (CI run of 5221eb3) and after (that run): load
+step at ss, 85 C, 1.08 V 145.1 / 146.4 to 148.1 / 140.3 mV; the specification's load step
+136.5 / 143.6 to 142.4 / 132.4 mV; load step into 0 pF 198.8 / 164.8 to 197.0 / 159.0 mV
+(pending); kick 0.217 to 0.199; phase margin 48.6 to 48.6 degrees nominal and 47.3 to 45.3 degrees
+worst of 8 samples (the new draw; the screen of the variant gave 46.9 to 49.5); wake 2.59 to
+2.55 us; psrr -27.4 to -27.8 dB; vout_trimmed 0.45 to 0.46 %; load regulation 2.22 to 2.24 mV;
+noise 45.0 to 41.7 uV.
+
+The bias at four times its area came with harder cold operating points at ss, -40 C, zero load
+(failure note operating-point-fallback).
