@@ -4,10 +4,9 @@ Core layout
 The core (error amplifier, composite power transistor and pass device) is drawn by one
 KLayout script from the kit's PCells. Every device size sits in one table at the top of the
 script, copied from the schematic, so a resized device is a one-line edit and the rows and
-routing follow. The cell measures 155.8 um x 328.1 um (51,105 um2 as the sign-off measures its bounding box),
-of which 26,587 um2 is MIM capacitance. The picture below is of an earlier version, before
-the wake window's devices, the larger output capacitor, the charge-sharing kick and the
-detector's comparator; it has not been drawn again.
+routing follow. The cell measures 155.8 um x 329.9 um (51,386 um2 as the sign-off measures its bounding box,
+``signoff run signoff/core.toml`` of this design), of which 26,587 um2 is MIM capacitance. The
+picture below is of this design, drawn by layout/core_png.py from build/layout/core.gds.
 
 .. image:: core_layout.png
    :width: 400
@@ -28,7 +27,7 @@ the other capacitors are placed above the highest row. From the bottom up:
    * - 1, NMOS
      - Input pair as eight units of w = 8 um, ng = 2 in the order ABBAABBA (A is XM1, B is
        XM2), so both centroids fall in the middle, with a dummy of the same size at each
-       end. Then the tail XMT, the mirror XMNM1 and XMNM2 side by side, XMNC2, XMNR, XMNP, and the
+       end. Then the tail XMT, the mirror XMNM1 and XMNM2 side by side, XMNC2, XMNR's four units (two in series twice), XMNP, and the
        kick's switches XMKN and XMKS, where vgn already runs.
    * - 2, NMOS
      - Cascode bias stack XMNB1 to XMNB6 and XMNBX, XMNAB, the class-AB diodes XMDN2 and
@@ -38,7 +37,7 @@ the other capacitors are placed above the highest row. From the bottom up:
        recovery (XMSB2, XMSBR, XMSB3, XMSA2, XMSAX), and the sink that holds vgp through the
        kick (XMKG1, XMKG2), where vgp already runs.
    * - 3, PMOS
-     - XMPR next to the folding sources XMPT1 and XMPT2, XMPN, the cascodes XMPC1 and XMPC2,
+     - XMPR next to the folding sources XMPT1 and XMPT2, XMPN's four units (two in series twice), the cascodes XMPC1 and XMPC2,
        the bias devices, XMDP2, XMFP, the switches, XMDP1 next to its partner M7, xms1,
        the Ib1 mirror (xmib, xmb1), M6, the cpt shutdown switches, and the folding-node
        resets, detectors and bias copy of the slew boost and the dropout recovery (XMFAX,

@@ -28,6 +28,7 @@ MISMATCH_LIB = sweep.MODELS / "sg13g2_moslv_mismatch.lib"
 BLOCKS = {"core": "xdut.xcore", "bias": "xdut.xbias", "enable": "xdut.xenable", "ladder": "xdut.xladder"}
 LINE = re.compile(r"^sens (\S+) (\S+)$")
 FAILED = re.compile(r"simulation\(s\) aborted|no convergence|singular matrix|error", re.I)
+FALLBACK = re.compile(r"transient op started", re.I)
 
 
 def fail(message):
@@ -109,6 +110,10 @@ def read(folder):
     text = (folder / "run.log").read_text(errors="replace")
     if FAILED.search(text):
         fail(f"{folder}: {FAILED.search(text).group(0)} in run.log")
+    # ngspice's notes go to run.err; an operating point from the transient fallback proves nothing
+    notes = (folder / "run.err").read_text(errors="replace")
+    if FALLBACK.search(notes):
+        fail(f"{folder}: an operating point came from the transient fallback")
     values = {}
     for line in text.splitlines():
         match = LINE.match(line.strip())
@@ -192,13 +197,13 @@ def main(argv=None):
     cells, devices = with_sources(cells, avt())
 
     deck = (ROOT / DECK).read_text()
-    if "* @control" not in deck:
-        fail(f"{DECK}: no '* @control' line")
+    if deck.count("\n* @control\n") != 1:
+        fail(f"{DECK}: not one '* @control' line")
     header = sweep.header(CORNER)
     chunks = [devices[index::args.jobs] for index in range(args.jobs)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = [pool.submit(lg.run, work / f"part{index}",
-                               header + deck.replace("* @control", control(chunk, index == 0)), cells)
+                               header + deck.replace("\n* @control\n", "\n" + control(chunk, index == 0) + "\n"), cells)
                    for index, chunk in enumerate(chunks)]
         folders = []
         for future in concurrent.futures.as_completed(futures):

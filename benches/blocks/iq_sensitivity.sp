@@ -1,6 +1,6 @@
 * sigma-rail quiescent current at zero load, DC, for its sensitivity to each transistor's threshold
 * scripts/iq_sensitivity.py puts a 0 V source in series with every gate and appends the control
-* part that steps each source by that device's threshold sigma in turn (at '* @control').
+* part that steps each source by that device's threshold sigma in turn, at the marker line below.
 .include spice/sigma_rail.sp
 .include benches/include/sources.sp
 .include benches/include/code16.sp

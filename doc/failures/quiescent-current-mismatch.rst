@@ -185,20 +185,28 @@ devices, so those copies draw new parts):
      -
 
 XMNAB's composites were not taken: the series pairs carry 11 % less at vbp's level, and even
-with M7's current restored by XMDP1 the undershoot grew past its limit. K = 8 bought 4 % of the
+with M7's current restored by XMDP1 the undershoot grew past its limit (XMDP1 at 5, 4.5 and 4 um:
+152.8, 152.6 and 151.4 mV, on copies of this and of the rejected change's netlists). K = 8 bought 4 % of the
 sigma for a longer resistor. On the kept variant the remaining first-order spread is 2.12 uA, led
 by M8 (0.98 uA a sigma) and XMN1 (0.83).
 
 On the drawn design (core redrawn by layout/core.py, DRC clean, LVS matched, core configuration
-passing), ``signoff run signoff/sigma_rail.toml`` gave 43.26 uA nominal and 40.1 to 47.3 uA over
-the 20 samples: the row is met again, on a new draw of parts, by a spread that is the design's
-and not the draw's. The rows it touches, before (CI run of 5221eb3) and after (that run): load
-step at ss, 85 C, 1.08 V 145.1 / 146.4 to 148.1 / 140.3 mV; the specification's load step
-136.5 / 143.6 to 142.4 / 132.4 mV; load step into 0 pF 198.8 / 164.8 to 197.0 / 159.0 mV
-(pending); kick 0.217 to 0.199; phase margin 48.6 to 48.6 degrees nominal and 47.3 to 45.3 degrees
-worst of 8 samples (the new draw; the screen of the variant gave 46.9 to 49.5); wake 2.59 to
-2.55 us; psrr -27.4 to -27.8 dB; vout_trimmed 0.45 to 0.46 %; load regulation 2.22 to 2.24 mV;
-noise 45.0 to 41.7 uV.
+passing) the CI run of b6fe0a4 (``.ci/run`` on a fresh clone) gave 43.26 uA nominal and 40.1 to
+47.3 uA over the 20 samples (sigma 1.96 uA), and ``make iq-sensitivity`` on that design a
+first-order 2.11 uA (doc/iq_sensitivity_table.rst), led by M8 (0.98 uA a sigma) and XMN1 (0.83).
+The row is met again, on a new draw of parts. The margin is not wide: the netlist of a rejected
+change with two more devices (failure note operating-point-fallback) drew other parts, and its
+20 samples reached 51.4 uA (sample 6, where M8 to M9 ran 18 % over its ratio and M7 25 % over
+nominal). The term left is M8, whose area the inner loop's pole at n8 bounds (attempts 4 and 5).
+
+The rows it touches, before (CI run of 5221eb3) and after (CI run of b6fe0a4), worst over the
+corners: load step at ss, 85 C, 1.08 V 145.1 / 146.4 to 148.1 / 140.3 mV; the specification's
+load step 136.5 / 143.6 to 142.4 / 132.5 mV; load step into 0 pF 198.8 / 164.8 to 197.0 /
+159.0 mV (pending); kick 0.217 to 0.199; phase margin 48.6 to 48.6 degrees nominal and 47.3 to
+45.3 degrees worst of 8 samples (a new draw; 47.1 on the rejected change's netlist); wake 2.59 to
+2.55 us, dip 8.75 to 8.75 mV; psrr -27.4 to -27.8 dB; vout_trimmed 0.45 to 0.46 %; load
+regulation 2.22 to 2.24 mV; line step 109.9 to 105.8 mV (pending); dropout peak 1.033 to
+1.032 V; noise 45.0 to 41.7 uV; disabled current 0.64 to 0.67 uA.
 
 The bias at four times its area came with harder cold operating points at ss, -40 C, zero load
 (failure note operating-point-fallback).

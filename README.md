@@ -52,61 +52,67 @@ comparator on the folding cascode's current, so it is off in regulation at every
 
 ## Results
 
-The figures come from the CI run of commit 5221eb3 (`.ci/run` on a fresh clone with an empty
+The figures come from the CI run of commit b6fe0a4 (`.ci/run` on a fresh clone with an empty
 HOME, on 8 cores), on the extracted core with the other blocks as schematics, at tt_1p20V_27C,
 ss_1p08V_m40C and ff_1p32V_85C with every point of each row's sweep and its mismatch samples.
-Each is the worst over the three corners. That run ends in SIGNOFF FAIL for the regulator,
-because the project's own row of quiescent current over 20 mismatch samples, met before on
-another draw of parts, is missed (below); every other failing row stands in signoff/pending.
-`signoff run signoff/core.toml` passes. doc/datasheet.rst holds the whole table with minimum,
-typical and maximum, generated from that run. The core is drawn (155.8 um by 328.1 um, 51,105
-um2, DRC clean, LVS matched, doc/core_layout.rst).
+Each is the worst over the three corners. That run ends in SIGNOFF OPEN for the regulator:
+every row that fails stands in signoff/pending. `signoff run signoff/core.toml` passes.
+doc/datasheet.rst holds the whole table with minimum, typical and maximum, generated from that
+run. The core is drawn (155.8 um by 329.9 um, 51,386 um2, DRC clean, LVS matched,
+doc/core_layout.rst).
 
 | Row | Limit | Worst figure | Corner and point |
 | --- | --- | --- | --- |
-| vout_trimmed, 30 parts each trimmed once | 1.5 % | 0.45 % | ff, VREF 0.618 V |
-| load regulation of the same parts, 0 to 10 mA (own row) | 2.7 mV | 2.22 mV | ff, VREF 0.582 V, sample 4 |
+| vout_trimmed, 30 parts each trimmed once | 1.5 % | 0.46 % | ff, VREF 0.582 V, sample 2 |
+| load regulation of the same parts, 0 to 10 mA (own row) | 2.7 mV | 2.24 mV | ff, VREF 0.582 V, sample 1 |
 | quiescent_current | 50 uA | 43.3 uA | tt |
-| quiescent current, 20 mismatch samples (own row) | 50 uA | 56.0 uA (40.2 to 56.0), missed | tt, sample 5 |
-| load_undershoot / load_overshoot | 150 mV | 136.5 / 143.6 mV | ff, 1.08 V / ss, 1.08 V |
-| load step at the other two temperatures (own rows) | 150 mV | 145.1 / 146.4 mV | ss, 85 C, 1.08 V |
-| load step with no load capacitor (own rows) | 150 mV | 198.8 / 164.8 mV, missed, pending | ss, 85 C |
+| quiescent current, 20 mismatch samples (own row) | 50 uA | 47.3 uA (40.1 to 47.3, sigma 1.96) | tt, sample 13 |
+| load_undershoot / load_overshoot | 150 mV | 142.4 / 132.5 mV | ff, 1.08 V / ss, 1.08 V |
+| load step at the other two temperatures (own rows) | 150 mV | 148.1 / 140.3 mV | ss, 85 C, 1.08 V |
+| load step with no load capacitor (own rows) | 150 mV | 197.0 / 159.0 mV, missed, pending | ss, 85 C |
 | phase_margin | 45 deg | 48.6 deg | ff, 0 mA, 100 pF, 85 C, 1.32 V |
-| phase margin, 8 mismatch samples at zero load into 100 pF (own row) | 45 deg | 47.3 deg | ff, 85 C, 1.32 V |
-| kick_ring (own row) | 0.23 | 0.217 | ss, 1 mA, 0 pF |
-| wake_up | 3 us | 2.59 us | ss, 1.08 V |
-| wake inrush / dip (own rows) | 10 mA / 9 mV | 1.37 mA / 8.75 mV | ff, 1.32 V / ss, 1.32 V |
+| phase margin, 8 mismatch samples at zero load into 100 pF (own row) | 45 deg | 45.3 deg | ff, 85 C, 1.32 V, sample 3 |
+| kick_ring (own row) | 0.23 | 0.199 | ss, 1 mA, 0 pF |
+| wake_up | 3 us | 2.55 us | ss, 1.08 V |
+| wake inrush / dip (own rows) | 10 mA / 9 mV | 1.34 mA / 8.75 mV | ff, 1.32 V / ss, 1.32 V |
 | vgn and vgp after EN at or below VIN (own row) | 0 mV | -0.01 mV (10 uV above VIN at EN's edge), pending | ss, 1.32 V |
-| recovery from dropout, VOUT peak (own row) | 1.05 V | 1.033 V | ss, 1.32 V, zero load |
+| recovery from dropout, VOUT peak (own row) | 1.05 V | 1.032 V | ss, 1.32 V, zero load |
 | dropout detector's lift idle in regulation (own row) | 1000 mV | 1080 mV | every corner, 0 and 10 mA |
-| line step, 0.24 V in 100 ns (own row) | 27 mV | 109.9 mV, missed, pending | ss, 10 mA, 100 pF |
-| psrr | -25 dB | -27.4 dB | ss, 100 pF, 85 C, 1.08 V |
+| line step, 0.24 V in 100 ns (own row) | 27 mV | 105.8 mV, missed, pending | ss, 10 mA, 100 pF |
+| psrr | -25 dB | -27.8 dB | ss, 100 pF, 85 C, 1.08 V |
 | model_yield / model_curve | 99 % / 1.5 mV | 100 % / 0.031 mV | every corner / tt |
 | function_typ / function_all | 2 % | 0.04 % at tt, 0.33 % over all | ff, 100 pF |
-| trim_monotonic, range low / high | 0.001 mV, 0.855 / 0.945 V | 2.90 mV, 0.854 / 0.948 V | ss; ff / ss |
+| trim_monotonic, range low / high | 0.001 mV, 0.855 / 0.945 V | 2.90 mV, 0.854 / 0.949 V | ss; ff / ss |
 | disabled_gate / disabled_pulldown (VOUT forced to VIN, whole pin current) | 10 mV / 1 uA | 0.05 mV / 0.056 uA | ff |
-| disabled_current / output_noise (stretch) | 2 uA / 60 uV | 0.64 uA / 45.0 uV | ff / ss |
+| disabled_current / output_noise (stretch) | 2 uA / 60 uV | 0.67 uA / 41.7 uV | ff / ss |
 | logic, routing, slack | 0 | 0 failures, 0 violations, 4.31 ns worst slack | Icarus, OpenROAD |
 
-The detector's lift is now off in regulation, so the trimmed error fell from 1.31 % to
-0.45 % and load regulation from 7.4 mV to 2.2 mV. Supply rejection at 100 kHz, 10 mA lost
-margin (-33.2 to -27.4 dB at ss, 85 C): xcvg on en had acted as a feed-forward from VIN at
-load. The quiescent current over mismatch is the open problem: the spread comes from M9's
-standing current through the translinear loop and the 1:5 mirror, the earlier 48.0 uA was one
-draw, and four attempts to narrow it cost the margin, the load step or the kick
-(doc/failures/quiescent-current-mismatch.rst).
+The quiescent current over mismatch is held by the reference chain that every amplifier and
+class-AB current follows: a sensitivity run (`make iq-sensitivity`, doc/iq_sensitivity_table.rst)
+found the bias core's XMN1, the amplifier's nmos reference XMNR and its pmos copy XMPN ahead of
+the class-AB devices, so the bias block is drawn at four times its area and XMNR and XMPN as
+four units of their mirror each (doc/failures/quiescent-current-mismatch.rst). The row is met
+on this draw, but not by much: on the netlist of a rejected change with two more devices, whose
+samples drew other parts, the same 20 samples reached 51.4 uA. The largest term left is M8
+(1 by 0.5 um), whose area is bounded by the inner loop's pole at n8. The phase margin over
+mismatch is met by 0.35 degrees on this draw (47.3 degrees in the CI run of 5221eb3, 47.1 on
+the rejected change's netlist).
+
+One operating point of that run was found only by ngspice's transient fallback (loop,
+ss, -40 C, 1.08 V, 100 pF, zero load, sample 5); nodes that only leakage sets once enabled make
+the cold zero-load points ill-conditioned (doc/failures/operating-point-fallback.rst, pending).
 
 CI time on 2 cores, from the run folders of that CI run (each run's first and last file time,
-summed and halved, with the serial parts added): the sign-off's runs sum to 9,233 s (loop
-3,195, trim 1,747, kick 1,036, load step 733, iq 510, line step 335, disabled 287, dropout 214,
-trim sweep 201, function 196, psrr 181, model 170, start-up 150, wake 125, noise 94, flow 59),
-so about 77 minutes on 2 cores, and the planted faults, the core's configuration, `make sim`
-and the build add about 5 minutes, about 82 minutes in all. The runs were timed on a machine
-of 8 cores with other runs beside them, so the per-run times are if anything high.
+summed and halved, with the serial parts added): the sign-off's runs sum to 9,356 s (loop
+3,275, trim 1,596, kick 1,142, load step 726, iq 518, line step 366, disabled 304, dropout 242,
+trim sweep 211, function 210, model 172, psrr 171, start-up 148, wake 124, noise 87, flow 65),
+so about 78 minutes on 2 cores, and the planted faults (133 s), the core's configuration,
+`make sim` and the build add about 5 minutes, about 83 minutes in all.
 
 Still open in the design, each in signoff/pending: the load step into 0 pF, the line step,
 vgp's 10 uV above VIN at EN's edge, XMGA's current in regulation at 10 mA, a glitch on EN,
-and the crossings. The 3.3 V variant is not started.
+the operating points found by the fallback, and the crossings. The 3.3 V variant is not
+started.
 
 ## Use
 
@@ -115,13 +121,16 @@ load steps, and prints its figures. `make test` rebuilds the generated netlists 
 layout, runs our own layout-rule check and unit tests, and then the sign-off whole on both
 configurations: `signoff run signoff/sigma_rail.toml` (the regulator) and `signoff run
 signoff/core.toml` (the drawn core). `make composite`, `make loop-gain` and `make crossings`
-run the longer sweeps behind doc/composite_analysis.rst and doc/crossings.rst. `make datasheet` draws the
+run the longer sweeps behind doc/composite_analysis.rst and doc/crossings.rst, and
+`make iq-sensitivity` the quiescent current's sensitivity to each transistor's threshold
+(doc/iq_sensitivity_table.rst). `make datasheet` draws the
 datasheet's plots and writes its tables (scripts/datasheet_plots.py and
 scripts/datasheet_table.py) from the run folders of the last `make test`.
 
 The project needs `signoff`, the sign-off command installed on the design machines, with
 ngspice and its shared library, Yosys, Magic, netgen, KLayout with its Python module, Icarus
-Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, NumPy and pytest, and the IHP
+Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, NumPy and pytest (and
+Matplotlib for `make datasheet`), and the IHP
 SG13G2 kit under `$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, which CI prints after each run.
@@ -129,6 +138,7 @@ signoff/pending, which CI prints after each run.
 The generated files are spice/trim_decoder.sp (from the RTL by scripts/decoder_netlist.py),
 spice/ladder.sp (scripts/ladder_netlist.py), spice/sigma_rail.sp with the loop bench's wiring in
 benches/include/ (scripts/top_netlist.py), doc/composite_table.rst (scripts/composite_sweep.py)
-doc/crossings_table.rst (scripts/crossings.py), doc/datasheet_table.rst
+doc/crossings_table.rst (scripts/crossings.py), doc/iq_sensitivity_table.rst
+(scripts/iq_sensitivity.py), doc/datasheet_table.rst
 (scripts/datasheet_table.py) and the plots in doc/plots/ (scripts/datasheet_plots.py).
 Every other netlist is hand-written. Design notes and failures met on the way are in doc/.
