@@ -8,7 +8,7 @@ XMPRX ib_ea en VIN VIN sg13_lv_pmos w=0.5u l=0.13u
 * nmos reference, 0.5 uA
 * XMPN and XMNR are each four of their mirror's unit, two in series twice: the same W/L at four
 * times the area, so their threshold mismatch, which every amplifier and class-AB current follows,
-* is halved (each moved the 20-sample quiescent current by about 1 uA a sigma)
+* is halved (a sigma of XMNR moved the quiescent current by 1.5 uA, of XMPN by 0.9 uA)
 XMPN1 nb ib_ea pnm VIN sg13_lv_pmos w=4u l=1u          $ upper pair
 XMPN2 nb ib_ea pnm VIN sg13_lv_pmos w=4u l=1u
 XMPN3 pnm ib_ea VIN VIN sg13_lv_pmos w=4u l=1u         $ lower pair
