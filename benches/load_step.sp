@@ -3,54 +3,12 @@
 .include benches/include/sources.sp
 .include benches/include/code16.sp
 .include benches/include/nodeset_on.sp
+.include benches/include/load_step_run.sp
 .param vref=0.6 cload=100p
 
-ven en_src 0 {vdd}
-ren en_src en 1k
-xdut vin 0 vref en trim4 trim3 trim2 trim1 trim0 vout sigma_rail
-iload vout 0 pwl(0 0 1u 0 1.1u 10m 5u 10m 5.1u 0)
-cl vout 0 {cload + 1f}
-
-* KLU gave the figures of the default solver on this deck, in 55 to 95 % of its time (ss, one point)
+* KLU gave the figures of the default solver on this deck, in 55 to 95 % of its time (ss, one point).
+* The 5 ns step reads the undershoot about 1 mV low at ss, 85 C, 1.08 V (148.1 mV against
+* 149.2 mV at 0.5 ns on the design of b6fe0a4); load_step_passives runs the thinnest points at 0.5 ns.
 .options method=gear reltol=1e-4 klu
-.save v(vout) v(vin) v(xdut.xcore.sa)
 .tran 5n 10u
-
-.control
-run
-meas tran before_up avg v(vout) from=0.5u to=1u
-meas tran low min v(vout) from=1u to=5u
-meas tran before_down avg v(vout) from=4u to=5u
-meas tran high max v(vout) from=5u to=10u
-let undershoot_mv = 1000 * (before_up - low)
-let overshoot_mv = 1000 * (high - before_down)
-
-* peak-to-peak in the settled windows before each edge and at the end, so
-* that an output in a limit cycle is never read as an undershoot figure
-meas tran before_up_max max v(vout) from=0.5u to=1u
-meas tran before_up_min min v(vout) from=0.5u to=1u
-meas tran before_down_max max v(vout) from=4u to=5u
-meas tran before_down_min min v(vout) from=4u to=5u
-meas tran end_max max v(vout) from=9u to=10u
-meas tran end_min min v(vout) from=9u to=10u
-let settled_p2p_mv = 1000 * max(max(before_up_max - before_up_min, before_down_max - before_down_min), end_max - end_min)
-
-* after the release the gate sits at VIN until the loop catches up, and VOUT
-* dips below its zero-load level a microsecond or two later
-meas tran low_after min v(vout) from=5u to=10u
-let release_dip_mv = 1000 * (before_up - low_after)
-print undershoot_mv overshoot_mv settled_p2p_mv release_dip_mv
-
-* The dropout detector's devices take their supply from sa, which its comparator
-* holds at VSS in regulation. The figure is VIN less sa, settled at zero load and
-* at 10 mA, so a detector that fires in regulation reads near zero.
-meas tran sa_idle max v(xdut.xcore.sa) from=0.5u to=1u
-meas tran sa_load max v(xdut.xcore.sa) from=4u to=5u
-meas tran supply avg v(vin) from=0.5u to=1u
-let detector_idle_mv = 1000 * (supply - max(sa_idle, sa_load))
-print detector_idle_mv
-
-* the waveform for the datasheet, in this run's folder
-wrdata load_step_vout.txt v(vout)
-.endc
 .end

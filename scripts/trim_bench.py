@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
-"""Trim bench: the production trim procedure run on the transistors, in one libngspice circuit."""
+"""Trim bench: the production trim procedure run on the transistors, in one libngspice circuit.
 
+With --load-step the trimmed part takes the load step at the row's supply and temperature
+instead of the DC points."""
+
+import argparse
 import ctypes
 import math
 import os
@@ -43,6 +47,13 @@ WINDOWS = ((LOW_SUPPLY_V, "1ma", "0.2u", "0.5u"), (LOW_SUPPLY_V, "0ma", "4.0u", 
            (LOW_SUPPLY_V, "10ma", "8.0u", "8.5u"), (HIGH_SUPPLY_V, "10ma", "12.0u", "12.5u"),
            (HIGH_SUPPLY_V, "0ma", "16.0u", "16.5u"), (HIGH_SUPPLY_V, "1ma", "20.0u", "20.5u"))
 
+# The load step as benches/load_step.sp runs it, into 100 pF. The load capacitor is 1 fF while
+# the part is trimmed, as on the tester's contact, and 100 pF for the step.
+STEP_LOAD = "[ 0 0 1u 0 1.1u 10m 5u 10m 5.1u 0 ]"
+STEP_CAPACITOR = "100p"
+STEP_STOP = "10u"
+STEP_MAX_S = "0.5n"
+
 BENCH = """\
 * sigma-rail trim bench, written by scripts/trim_bench.py
 .include "{header}"
@@ -67,6 +78,7 @@ rt1 t1_src trim1 1k
 rt0 t0_src trim0 1k
 xdut vin 0 vref en trim4 trim3 trim2 trim1 trim0 vout sigma_rail
 iload vout 0 pwl(0 1m 1 1m)
+{load_capacitor}
 .end
 """
 
@@ -196,7 +208,7 @@ def set_code(spice, code, level):
         spice.command(f"alter @vt{bit}[pwl] = {profile}")
 
 
-def run():
+def run(load_step=False):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     folder = Path(environment("SIGNOFF_DIR"))
@@ -207,8 +219,9 @@ def run():
     # The header sets vref where the row sweeps it; a second .param of the same name would confuse ngspice.
     vref_default = "" if "SIGNOFF_VREF" in os.environ else ".param vref=0.6"
     deck = folder / "trim_bench.sp"
+    load_capacitor = "cl vout 0 1f" if load_step else ""
     deck.write_text(BENCH.format(header=header, netlist=netlist, root=ROOT, vref_default=vref_default,
-                                 supply=TRIM_SUPPLY_V))
+                                 supply=TRIM_SUPPLY_V, load_capacitor=load_capacitor))
 
     # The circuit is loaded once: code, supply and temperature change by alter and option, never by
     # reset, so the part trimmed keeps its mismatch draw for the row's transient.
@@ -242,6 +255,9 @@ def run():
     for code, volts in result.readings:
         print(f"trim reading at code {code}: {volts:.7f} V", file=sys.stderr)
 
+    if load_step:
+        return step(spice, result.code), result.code
+
     # the trimmed part at every supply, temperature and load
     set_code(spice, result.code, None)
     for source in ("vin", "ven"):
@@ -256,6 +272,35 @@ def run():
             spice.command(f"meas tran {name} avg v(vout) from={start} to={stop}")
             points[supply, temperature, LOADS[load_tag]] = spice.value(name)
     return points, result.code
+
+
+def step(spice, code):
+    """The trimmed part's load step at the row's supply and temperature; figures as in
+    benches/load_step.sp."""
+    supply = float(environment("SIGNOFF_VDD"))
+    temperature = float(environment("SIGNOFF_TEMP"))
+    set_code(spice, code, supply)
+    for source in ("vin", "ven"):
+        spice.command(f"alter @{source}[pwl] = {supply_profile(supply)}")
+    spice.command(f"alter @iload[pwl] = {STEP_LOAD}")
+    spice.command(f"alter cl = {STEP_CAPACITOR}")
+    spice.command(f"option temp = {temperature!r}")
+    spice.analysis(f"tran 5n {STEP_STOP} 0 {STEP_MAX_S}", temperature)
+
+    windows = {"before_up": ("avg", "0.5u", "1u"), "low": ("min", "1u", "5u"),
+               "before_down": ("avg", "4u", "5u"), "high": ("max", "5u", "10u"),
+               "before_up_max": ("max", "0.5u", "1u"), "before_up_min": ("min", "0.5u", "1u"),
+               "before_down_max": ("max", "4u", "5u"), "before_down_min": ("min", "4u", "5u"),
+               "end_max": ("max", "9u", "10u"), "end_min": ("min", "9u", "10u")}
+    found = {}
+    for name, (kind, start, stop) in windows.items():
+        spice.command(f"meas tran {name} {kind} v(vout) from={start} to={stop}")
+        found[name] = spice.value(name)
+    settled = max(found["before_up_max"] - found["before_up_min"],
+                  found["before_down_max"] - found["before_down_min"], found["end_max"] - found["end_min"])
+    return {"undershoot_mv": 1000 * (found["before_up"] - found["low"]),
+            "overshoot_mv": 1000 * (found["high"] - found["before_down"]),
+            "settled_p2p_mv": 1000 * settled}
 
 
 def point_name(supply, temperature, load):
@@ -277,18 +322,27 @@ def summary(points):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--load-step", action="store_true",
+                        help="step the trimmed part's load at the row's supply and temperature")
+    arguments = parser.parse_args()
     try:
-        points, code = run()
+        points, code = run(arguments.load_step)
     except (SimulationError, TrimError, OSError) as error:
         print(f"Error: trim bench: {error}", file=sys.stderr)
         return 1
-    for (supply, temperature, load), volts in points.items():
-        print(f"{point_name(supply, temperature, load)} = {volts:.10e}")
-    error_pct, load_mv, line_mv = summary(points)
-    print(f"trim_code = {code}")
-    print(f"load_regulation_mv = {load_mv:.10e}")
-    print(f"line_regulation_mv = {line_mv:.10e}")
-    print(f"vout_error_pct = {error_pct:.10e}")
+    if arguments.load_step:
+        print(f"trim_code = {code}")
+        for name, value in points.items():
+            print(f"{name} = {value:.10e}")
+    else:
+        for (supply, temperature, load), volts in points.items():
+            print(f"{point_name(supply, temperature, load)} = {volts:.10e}")
+        error_pct, load_mv, line_mv = summary(points)
+        print(f"trim_code = {code}")
+        print(f"load_regulation_mv = {load_mv:.10e}")
+        print(f"line_regulation_mv = {line_mv:.10e}")
+        print(f"vout_error_pct = {error_pct:.10e}")
     usage = resource.getrusage(resource.RUSAGE_SELF)
     print(f"CPU time {usage.ru_utime + usage.ru_stime:.1f} s", file=sys.stderr)
     return 0
