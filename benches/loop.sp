@@ -7,9 +7,13 @@
 ven en_src 0 {vdd}
 ren en_src en 1k
 xdut vin 0 vref en trim4 trim3 trim2 trim1 trim0 vout vfb inp sigma_rail_open
-* the levels of benches/include/nodeset_on.sp, with the loop's own vfb and inp at the top: without
-* them the zero-load operating point at ss, -40 C, 1.08 V was found only by the transient fallback
-.nodeset v(vout)=0.9 v(vfb)=0.6 v(inp)=0.6 v(xdut.xcore.vgn)=0.45 v(xdut.xcore.vgp)=0.65 v(xdut.xcore.gate)=0.85
+* levels in regulation, with the loop's own vfb and inp and with the gate, vgp and node 2 of the
+* composite stage set from VIN as they sit at zero load. The zero-load operating points hang on
+* nodes that only leakage sets (doc/failures/operating-point-fallback.rst): of the zero-load
+* runs, these levels left two to ngspice's transient fallback in a test of the operating point
+* alone, the fixed levels of benches/include/nodeset_on.sp with node 2 four.
+.nodeset v(vout)=0.9 v(vfb)=0.6 v(inp)=0.6 v(xdut.xcore.vgn)=0.45 v(xdut.xcore.vgp)={vdd-0.37}
++ v(xdut.xcore.gate)={vdd-0.28} v(xdut.xcore.xcpt_n2)={vdd-0.49}
 
 * probe: voltage injection from vfb to inp, current injection into vfb
 vprobe vfb inp dc 0 ac 1

@@ -4,8 +4,8 @@ Core layout
 The core (error amplifier, composite power transistor and pass device) is drawn by one
 KLayout script from the kit's PCells. Every device size sits in one table at the top of the
 script, copied from the schematic, so a resized device is a one-line edit and the rows and
-routing follow. The cell measures 155.8 um x 329.9 um (51,386 um2 as the sign-off measures its bounding box,
-``signoff run signoff/core.toml`` of this design), of which 26,587 um2 is MIM capacitance. The
+routing follow. The cell measures 149.0 um x 334.2 um (49,797 um2 as the sign-off measures its bounding box,
+``signoff run signoff/core.toml`` of this design), of which 26,788 um2 is MIM capacitance. The
 picture below is of this design, drawn by layout/core_png.py from build/layout/core.gds.
 
 .. image:: core_layout.png
@@ -32,8 +32,7 @@ the other capacitors are placed above the highest row. From the bottom up:
    * - 2, NMOS
      - Cascode bias stack XMNB1 to XMNB6 and XMNBX, XMNAB, the class-AB diodes XMDN2 and
        XMDN1 with XMDN1 next to its partner M5, XMFN, the shutdown switches, M8 next to M9, the
-       standing sink on VOUT (xms2, xsd5, xms3), Rz (rhigh, w = 0.5 um, l = 28 um)
-       lying along the row, and the NMOS devices of the slew boost and the dropout
+       standing sink on VOUT (xms2, xsd5, xms3), and the NMOS devices of the slew boost and the dropout
        recovery (XMSB2, XMSBR, XMSB3, XMSA2, XMSAX), and the sink that holds vgp through the
        kick (XMKG1, XMKG2), where vgp already runs.
    * - 3, PMOS
@@ -48,9 +47,11 @@ the other capacitors are placed above the highest row. From the bottom up:
        the delay chain that releases vgp (XMWIP, XMEDP, XMEIP, XMEBP, XMEGP).
    * - 5, NMOS
      - The nmos devices of the comparator (XMYD, XMYX, XMYN, XMSK), XMWR and the delay chain
-       (XMWIN, XMEDN, XMEIN, XMEBN, XMEGN). Placed between rows 2 and 3 they lengthened the
-       spines of every net that joins an nmos row to a pmos row (failure note
-       core-rows-parasitics).
+       (XMWIN, XMEDN, XMEIN, XMEBN, XMEGN), then Rz: its rppd part (xrz1 to xrz3, w = 0.5 um,
+       l = 35 um each, three of the kit's PCells stacked across the row and joined in
+       series by Metal1 at alternate ends) and its rhigh part (xrz4, l = 18 um).
+       Placed between rows 2 and 3 these devices lengthened the spines of every net that
+       joins an nmos row to a pmos row (failure note core-rows-parasitics).
 
 Each row has a tie strip under it (ptap1 to VSS under the NMOS rows, ntap1 to VIN under the
 PMOS rows, inside the row's NWell), joined by Via1 to every source strap of its own net. The
@@ -76,8 +77,9 @@ undershoot at the slow corner and 1.08 V.
 MIM.g allows at most 5625 um2 in one MIM device, so the 25 pF xcout is four units of
 65 um x 65 um in parallel (the same total area, which LVS compares). Their bottom plates are
 one Metal5 sheet on VSS that covers all the transistors, and TopMetal1 straps join the top
-plates. xcg, xcgp and xcw sit in a row above, smallest first, and xcvg and xcm, which
-would reach the spines there, form a second row above them. Each plate reaches its net's spine
+plates. The other capacitors sit in rows above the highest device row, shortest first (xcz,
+xcwk, xcg, xced, xcgp, xcx, xcw, xcvg, xck, xcm); a capacitor that would reach the spines
+starts a new row. Each plate reaches its net's spine
 through a Via4 and Via3 stack and a Metal3 run.
 
 The ports (VIN, VSS, inp, inn, VOUT, ib_ea, ib_cpt, en, enb) and the probed nets vgn, vgp

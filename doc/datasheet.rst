@@ -243,9 +243,9 @@ logic that drives it. A 42 ns RC filter in front of the trigger was tried and ta
 Area
 ----
 
-The core, drawn and extracted, is 142.1 by 230.2 um, 32,718 um2 (doc/core_layout.rst). The
-rest of the macro is not drawn. Its estimate is about 37,500 um2 (0.0375 mm2), the core
-and these:
+The core, drawn and extracted, is 149.0 by 334.2 um, 49,797 um2 as the sign-off of the core's
+configuration measures its bounding box (doc/core_layout.rst). The rest of the macro is not
+drawn. Its estimate is about 61,600 um2 (0.0616 mm2), the core and these:
 
 .. list-table::
    :header-rows: 1

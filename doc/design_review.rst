@@ -27,8 +27,9 @@ project that covers it. A second reading of the plan later added the cases R2-1 
      - Zero load with 0 pF: the local loop VOUT, Cm, VGN, composite stage, VOUT has
        far more gain than its poles allow and oscillates.
      - serious
-     - The shunt resistor Rz is about 85 kOhm, so A_E is near 5 at zero load and falls
-       with load, and 25 pF of MIM capacitance sits on VOUT inside cpt.
+     - The shunt resistor Rz is about 112 kOhm at typical (rppd at the gate end, rhigh at
+       node 2), so A_E is near 5 at zero load and falls with load, and 25 pF of MIM
+       capacitance sits on VOUT inside cpt.
      - Row ``phase_margin`` at 0 and 100 pF; the function bench runs at 0 and 100 pF
        with a zero-load window and settled windows at 0.1, 1 and 10 mA, whose spread
        enters ``vout_error_pct``.
@@ -115,7 +116,7 @@ from the schematic unless a row says extracted.
        350 MHz, 0.59 to 1.09 V, because vgn followed VOUT almost one to one through Cm.
      - serious
      - A MIM capacitor from vgn to VSS (2.17 pF now) sets vgn's share of a VOUT swing
-       near 0.6, and a 0.15 pF MIM capacitor from VOUT to MP's gate damps the inner loop at
+       near 0.6, and a MIM capacitor from VOUT to MP's gate (0.43 pF now) damps the inner loop at
        1 mA (failure notes cpt-limit-cycle and load-step-extracted, with the screening
        runs). The function bench settles at every corner with 0 and 100 pF (0.11 to
        0.35 %, extracted core).
@@ -607,3 +608,19 @@ signoff/pending holds it. RV43: XMSBR ends the slew boost as
 soon as fb returns, which brings wake_dip to 8.75 mV at worst; the gate peak stays open as
 described under RV34. RV44: the comment was rewritten.
 
+
+Changes after the reviews
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 64 30
+
+   * - ID
+     - Change
+     - Covered by
+   * - CH1
+     - Rz is rppd at the gate end and rhigh at node 2, 18 fF across it, xcg 0.43 pF: the
+       load step meets 150 mV with slow devices against bcs passives and trimmed at VREF
+       0.582 V.
+     - Rows ``load_*_bcs``, ``load_*_trimmed``.

@@ -11,7 +11,8 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 # Every size, as in spice/ea.sp and spice/cpt.sp: kind, w, l (um), fingers, drain, gate, source.
-# Bodies are VSS for nmos and VIN for pmos. The resistor's ends stand in drain and source.
+# Bodies are VSS for nmos and VIN for pmos. A resistor's ends stand in drain and source, and its
+# fingers are segments in series (xrz1 to xrz3 of the schematic are xrzp's).
 DEVICES = {
     "XMPR": ("pmos", 8, 1, 2, "ib_ea", "ib_ea", "VIN"),
     "XMPRX": ("pmos", 0.5, 0.13, 1, "ib_ea", "en", "VIN"),
@@ -117,7 +118,8 @@ DEVICES = {
     "xma1": ("pmos", 0.5, 0.13, 1, "na", "gate", "VIN"),
     "xma2": ("nmos", 3, 0.5, 3, "na", "na", "VSS"),
     "xma3": ("nmos", 1, 0.5, 1, "ib_ea", "na", "VSS"),
-    "xrz": ("rhigh", 0.5, 28, 1, "gate", None, "n2"),
+    "xrzp": ("rppd", 0.5, 35, 3, "gate", None, "rzm"),
+    "xrzh": ("rhigh", 0.5, 18, 1, "rzm", None, "n2"),
     "xmp": ("pmos", 500, 0.13, 100, "VOUT", "gate", "VIN"),
 }
 # cap_cmim: w, l (um), top plate, bottom plate, units in parallel (MIM.g allows 5625 um2 a unit)
@@ -125,9 +127,10 @@ CAPS = {
     "xcout": (134, 134, "VOUT", "VSS", 4),
     "xcm": (50, 50, "VOUT", "vgn", 1),
     "xcvg": (38, 38, "vgn", "VSS", 1),
-    "xcg": (10, 10, "VOUT", "gate", 1),
+    "xcg": (17, 17, "VOUT", "gate", 1),
     "xcgp": (25, 25, "vgp", "vgn", 1),
     "xcx": (25, 25, "VOUT", "vgp", 1),
+    "xcz": (3.5, 3.5, "n2", "gate", 1),
     # wake kick and wake window
     "xcw": (25, 25, "VOUT", "enb", 1),
     "xcwk": (14, 14, "wk", "VSS", 1),
@@ -144,14 +147,15 @@ UNIT = {"A": "XM1/4", "B": "XM2/4"}
 ROWS = [
     ("nmos", ["dummy", *(UNIT[unit] for unit in PAIR), "dummy", "XMT", "XMNM1", "XMNM2", "XMNC2", "XMNR1", "XMNR2", "XMNR3", "XMNR4", "XMNP", "XMKN", "XMKS"]),
     ("nmos", ["XMNB1", "XMNB2", "XMNB3", "XMNB4", "XMNB5", "XMNB6", "XMNBX", "XMNAB", "XMDN2", "XMDNX", "XMDN1", "xm5",
-              "XMFN", "XMGN", "XMNRX", "xm8", "xm9", "xsd4", "xms2", "xsd5", "xms3", "xma2", "xma3", "xrz",
+              "XMFN", "XMGN", "XMNRX", "xm8", "xm9", "xsd4", "xms2", "xsd5", "xms3", "xma2", "xma3",
               "XMSB2", "XMSBR", "XMSB3", "XMSA2", "XMSAX", "XMKG1", "XMKG2"]),
     ("pmos", ["XMPR", "XMPT1", "XMPT2", "XMPN1", "XMPN2", "XMPN3", "XMPN4", "XMPC1", "XMPC2", "XMPB", "XMPAB", "XMPP1", "XMPP2",
               "XMDP2", "XMFP", "XMGP", "XMPRX", "XMPPX", "XMDPX", "XMDP1", "xm7", "xms1", "xmib", "xmb1", "xm6", "xsd1", "xsd2", "xsd3", "xma1",
               "XMFAX", "XMFBX", "XMWS", "XMWT", "XMSB0", "XMSB1", "XMSK1", "XMSA1", "XMGA"]),
     ("pmos", ["xmp", "XMYR", "XMYP", "XMSS", "XMKC", "XMWIP", "XMEDP", "XMEIP", "XMEBP", "XMEGP"]),
-    # the detector's comparator and the wake's delays, on top, away from the loop's nets
-    ("nmos", ["XMYD", "XMYX", "XMYN", "XMSK", "XMWR", "XMWIN", "XMEDN", "XMEIN", "XMEBN", "XMEGN"]),
+    # the detector's comparator and the wake's delays, on top, away from the loop's nets, and Rz,
+    # too long for the rows below
+    ("nmos", ["XMYD", "XMYX", "XMYN", "XMSK", "XMWR", "XMWIN", "XMEDN", "XMEIN", "XMEBN", "XMEGN", "xrzp", "xrzh"]),
 ]
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Via1": (19, 0),
@@ -160,6 +164,7 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
 GAP = 0.8           # between devices in a row
+SEGMENT_PITCH = 1.5  # between the segments of a resistor
 STRIP = 2.18        # tie strip's bottom below the row's active edge
 TRACK = 0.3
 
@@ -211,21 +216,29 @@ def spec_of(name):
 def footprint(spec):
     """(width, height of the active, height above it) of a device."""
     kind, w, l, ng, *_ = spec
-    if kind == "rhigh":
-        return l + 1.22, 0.9, 0.0
+    if kind in ("rppd", "rhigh"):
+        return l + 1.22, (ng - 1) * SEGMENT_PITCH + 0.9, 0.0
     return ng * (l + 0.38) + 0.3, w / ng, 0.54
 
 
 def draw_device(spec, x, y):
     """Place one device with its active's lower left at (x, y); returns its pins (net, x, y, 'down' or 'up')."""
     kind, w, l, ng, drain, gate, source = spec
-    if kind == "rhigh":
-        # turned to lie along the row; its heads sit at both ends
-        pcell("rhigh", x + l + 0.61, y + 0.2, 90, w=w, l=l, b="0")
-        heads = [(drain, x + 0.33), (source, x + l + 0.89)]
-        for net, xh in heads:
-            via("Metal1", "Metal2", xh, y + 0.45)
-        return [(net, xh, y + 0.6, "down") for net, xh in heads]
+    if kind in ("rppd", "rhigh"):
+        # Segments turned to lie along the row, stacked, and joined head to head at alternate
+        # ends on Metal1, so that an odd count leaves the two ends at opposite sides.
+        assert ng % 2 == 1
+        left, right = x + 0.33, x + l + 0.89
+        for segment in range(ng):
+            pcell(kind, x + l + 0.61, y + 0.2 + segment * SEGMENT_PITCH, 90, w=w, l=l, b="0")
+        for segment in range(ng - 1):
+            xj = right if segment % 2 == 0 else left
+            yj = y + 0.45 + segment * SEGMENT_PITCH
+            box("Metal1", xj - 0.23, yj - 0.13, xj + 0.23, yj + SEGMENT_PITCH + 0.13)
+        top = y + 0.45 + (ng - 1) * SEGMENT_PITCH
+        via("Metal1", "Metal2", left, y + 0.45)
+        via("Metal1", "Metal2", right, top)
+        return [(drain, left, y + 0.6, "down"), (source, right, top + 0.15, "down")]
     pcell(kind, x, y, w=w, l=l, ng=str(ng))
     pitch, height, pins = l + 0.38, w / ng, []
 

@@ -162,7 +162,10 @@ def main():
     cell_text = cells()
     if args.iq_samples:
         sys.exit(iq_sweep(work, args, cell_text))
-    decks = {name: (ROOT / path).read_text() for name, path in BENCHES.items()}
+    # The benches name node 2 of the composite stage as the extracted core flattens it; in the
+    # schematic it sits inside the cpt instance.
+    decks = {name: (ROOT / path).read_text().replace("xdut.xcore.xcpt_n2", "xdut.xcore.xcpt.n2")
+             for name, path in BENCHES.items()}
     jobs = []
     for corner in args.corners:
         for iload in LOADS:

@@ -12,7 +12,7 @@ BETA = 2.0 / 3.0
 
 REQUIRED = {
     "composite_op": [
-        "iload", "cload", "vout", "gm1", "r1", "gm5", "gds5", "ids5", "ids_b1", "r2", "rz",
+        "iload", "cload", "vout", "gm1", "r1", "gm5", "gds5", "ids5", "ids_b1", "r2", "rz", "cz",
         "gm6", "gds6", "ids6", "gm7", "ids7", "gm8", "gm9", "gds9", "ids9", "mirror", "c8",
         "gmp", "gdsp", "idsp", "rl", "cgg_mp", "cgd_mp", "cgate_drv", "c2", "cm", "cout", "cl",
     ],
@@ -183,7 +183,7 @@ def analyse(f, beta=BETA):
 
     # eq. 4.2's own poles and zero
     r["p_gate_hz"] = f["gm6"] * f["r2"] / (two_pi * cp * (f["r2"] + f["rz"]))
-    r["p_n2_hz"] = (f["r2"] + f["rz"]) / (two_pi * f["r2"] * f["rz"] * f["c2"])
+    r["p_n2_hz"] = (f["r2"] + f["rz"]) / (two_pi * f["r2"] * f["rz"] * (f["c2"] + f["cz"]))
     r["z_pull_hz"] = f["gm5"] * f["gm6"] / (two_pi * f["mirror"] * f["gm7"] * f["c2"])
 
     # inner loop VOUT -> Cm -> vgn -> composite stage -> VOUT, vgp following vgn
@@ -204,9 +204,9 @@ def analyse(f, beta=BETA):
 
 def a_e_at(f, omega, cp):
     """Gain from vgn to the pass gate at omega from the node equations of node 2 and the gate,
-    vgp following vgn and the pull path lagging by the M8 mirror pole."""
+    vgp following vgn and the pull path lagging by the M8 mirror pole. Cz lies across Rz."""
     s = 1j * omega
-    gz = 1.0 / f["rz"]
+    gz = 1.0 / f["rz"] + s * f["cz"]
     y2 = gz + 1.0 / f["r2"] + s * f["c2"]
     pull = f["mirror"] * f["gm7"] / (1 + s * f["c8"] / f["gm8"])
     numerator = pull + (f["gm6"] - gz) * f["gm5"] / y2

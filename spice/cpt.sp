@@ -8,7 +8,16 @@ xmb1 n2 ib_cpt VIN VIN sg13_lv_pmos w=3u l=2u ng=3             ; 3 uA, three fin
 * embedded gain stage
 xm5 n2 vgn VSS VSS sg13_lv_nmos w=1.5u l=2u ng=2               ; long L holds Vgs5 >= 0.25 V at ff 85 C, matches the class-AB diode
 xm6 gate n2 VIN VIN sg13_lv_pmos w=6u l=0.13u ng=1             ; short L for gm6 and a fast pass-gate pole; 6 um pulls the gate up fast enough after a 10-to-0 mA step
-xrz gate n2 VSS rhigh w=0.5u l=28u b=0                          ; about 85 kOhm: A_E near 5 at zero load, node-2 pole above the inner crossover
+* Rz: rppd at the gate end, rhigh at node 2
+* At 10 mA M5 starves and node 2 sits Ib1 times Rz above the gate, which holds M6 off. Ib1
+* follows the rppd bias, and rppd moves far less than rhigh over the resistor corners and with
+* temperature, so half of Rz is rppd. More rppd would put its capacitance to the substrate in
+* the shunt path, and the inner loop rings.
+xrz1 gate rz1 VSS rppd w=0.5u l=35u b=0                        ; 54 kOhm of rppd in three segments
+xrz2 rz1 rz2 VSS rppd w=0.5u l=35u b=0
+xrz3 rz2 rzm VSS rppd w=0.5u l=35u b=0
+xrz4 rzm n2 VSS rhigh w=0.5u l=18u b=0                         ; 59 kOhm of rhigh, 112 kOhm in all at tt
+xcz n2 gate cap_cmim w=3.5u l=3.5u                             ; 18 fF across Rz: node 2 follows the gate above the inner crossover, which damps the inner loop at 1 mA; more slows the load step at ss, 85 C
 
 * signal-dependent sink
 xm7 n8 vgp VIN VIN sg13_lv_pmos w=8u l=0.5u ng=2               ; Vgs5 + Vsg7 <= 0.9 V at ss -40 C 1.08 V, matches the class-AB diode
@@ -30,7 +39,7 @@ xms3 VOUT ns VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1            ; about 2.4 uA at
 * compensation
 xcvg vgn VSS cap_cmim w=38u l=38u                              ; 2.17 pF; holds vgn's share of a VOUT swing through Cm near 0.6, which with xcg ends the inner loop's limit cycle
 xcx VOUT vgp cap_cmim w=25u l=25u                              ; 0.94 pF: a fall of VOUT pulls vgp down at once, so M7 and M9 pull the gate down in the first tens of ns of a load step
-xcg VOUT gate cap_cmim w=10u l=10u                             ; 0.15 pF local feedback around MP: damps the inner loop at 1 mA and 0 pF, so xcvg can be smaller and the load step faster
+xcg VOUT gate cap_cmim w=17u l=17u                             ; 0.43 pF local feedback around MP: damps the inner loop at 1 mA and 0 pF, so xcvg can be smaller and the load step faster
 xcm VOUT vgn cap_cmim w=50u l=50u                              ; 3.75 pF Miller: GBW 0.6 to 1.3 MHz at zero load, 2 to 12 MHz at 10 mA, where the amplifier's bias has grown
 
 * load-following amplifier bias

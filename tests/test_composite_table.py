@@ -85,6 +85,29 @@ class KnownPoint(unittest.TestCase):
         self.assertAlmostEqual(self.row["inner_pm_deg"], 180 + math.degrees(cmath.phase(gain(crossing))),
                                delta=0.5)
 
+    def test_capacitor_across_rz(self):
+        figures = dict(composite_table.read_runs([CASES / "composite_known.txt"])[
+            ("tt_1p20V_27C", 0.0, 1e-10)]["composite_op"])
+        # no Cz: the DC gain with vgp following vgn, as a_e_hf
+        self.close(abs(composite_table.a_e_at(figures, 2 * math.pi * 1e3, 1e-12)), 5.25)
+        # 1 uF across Rz at 1 kHz ties node 2 to the gate, so M6 is a diode and
+        # A_E falls to (m gm7 - gm5) / gm6 = (100u - 50u) / 200u
+        figures["cz"] = 1e-6
+        self.close(abs(composite_table.a_e_at(figures, 2 * math.pi * 1e3, 1e-12)), 0.25)
+        # Cz beside C2 on node 2: 20 fF more halves its pole
+        figures["cz"] = 2e-14
+        row = composite_table.analyse(figures)
+        self.close(row["p_n2_hz"], 2.5e8 / (2 * math.pi))
+
+        # 20 fF at 1 / (2 pi Rz Cz), where its admittance equals Rz's: gz = 10 uS (1 + j),
+        # the rest as in test_inner_loop with Cp = 1 pF
+        s = 1j / (1e5 * 2e-14)
+        gz = 1e-5 * (1 + 1j)
+        y2 = gz + 1e-12 + s * 2e-14
+        expected = (1e-4 / (1 + s * 1e-9) + (2e-4 - gz) * 5e-5 / y2) / ((2e-4 - gz) * gz / y2 + gz + s * 1e-12)
+        self.close(abs(expected), 1.03)
+        self.close(abs(composite_table.a_e_at(figures, s.imag, 1e-12)), abs(expected))
+
     def test_ac_results_beside(self):
         self.assertAlmostEqual(self.row["loop_pm_deg"], 60.0)
         self.assertAlmostEqual(self.row["loop_gbw_hz"], 3.0e6)

@@ -61,7 +61,8 @@ let gm9 = @n.xdut.xcore.xcpt.xm9.nsg13_lv_nmos[gm]
 let gds9 = @n.xdut.xcore.xcpt.xm9.nsg13_lv_nmos[gds]
 let ids9 = @n.xdut.xcore.xcpt.xm9.nsg13_lv_nmos[ids]
 let mirror = gm9 / gm8
-let rz = @n.xdut.xcore.xcpt.xrz.nr1[r_ac]
+let rz = @n.xdut.xcore.xcpt.xrz1.nr1[r_ac] + @n.xdut.xcore.xcpt.xrz2.nr1[r_ac] + @n.xdut.xcore.xcpt.xrz3.nr1[r_ac] + @n.xdut.xcore.xcpt.xrz4.nr1[r_ac]
+let cz = @c.xdut.xcore.xcpt.xcz.c1[capacitance]
 
 * node 2: M5 and Ib1 drains, the disable switch, M6's gate
 let c2_m5 = @n.xdut.xcore.xcpt.xm5.nsg13_lv_nmos[cjd] + @n.xdut.xcore.xcpt.xm5.nsg13_lv_nmos[cgdol] + abs(@n.xdut.xcore.xcpt.xm5.nsg13_lv_nmos[cdd])
@@ -106,7 +107,7 @@ let rl = vout / idsp
 echo "composite_op begin"
 print iload cload vin vout vgate vn2 vgn vgp
 print gm1 ids1 r1
-print gm5 gds5 ids5 ids_b1 gds_b1 r2 rz
+print gm5 gds5 ids5 ids_b1 gds_b1 r2 rz cz
 print gm6 gds6 ids6 gm7 ids7 gm8 ids8 gm9 gds9 ids9 mirror c8
 print gmp gdsp idsp rl
 print cgg_mp cgd_mp cgate_drv c2 cm cgp cout cff cdrain_mp cl

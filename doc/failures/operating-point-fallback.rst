@@ -50,3 +50,27 @@ As kept
 The fallbacks that remain are listed in signoff/pending (operating-points) with the runs that
 show them. A regulator operating point that only the fallback finds is not taken as shown:
 the figures of those runs stand, but they are not called converged.
+
+With Rz split into rppd and rhigh
+---------------------------------
+
+The change of Rz, xcz and xcg (failure note load-step-passives) moved the fallbacks again. On its
+first whole run, with node 2 of the composite stage set to VIN less 0.56 V in the kick, load-step
+and loop benches, seven regulator runs fell back: the line step at tt (0 and 100 pF), the load
+step at tt, 1.32 V, and four zero-load loop runs (ss, -40 C, 1.08 V and tt, 85 C, 1.32 V, each at
+0 and 100 pF). Tests of the operating point alone over all zero-load runs of the kick, load-step
+and loop benches (copies of that run's folders, analysis replaced by .op):
+
+- without node 2's nodeset: six kick and load-step runs and two loop runs fell back;
+- node 2 at VIN less 0.49 V with the gate and vgp set from VIN as well: five load-step runs and
+  two loop runs fell back;
+- as kept: node 2's nodeset in the kick and load-step benches, and the VIN-relative levels in
+  the loop bench. The whole run of the design as kept fell back in the line step at tt (0 and
+  100 pF) and the load step at tt, 1.32 V; no loop run fell back.
+
+Even with every node set to the fallback's own solution, the load step at tt, 1.32 V did not
+converge by Newton or gmin stepping at reltol 1e-4; at reltol 1e-3 it converges by gmin
+stepping, with VOUT within 3 uV of the fallback's, the decoder's stack nodes 4.3 mV apart and
+kv, ps and pb 0.81 mV apart. The same holds for both line-step runs. The operating point is
+therefore the same state, but found at a looser tolerance, so the entry in signoff/pending
+stays.

@@ -9,8 +9,12 @@ The loop is a folded-cascode error amplifier driving a push-pull composite power
 (Chong, *Design of High Performance Low-Dropout Regulators for On-Chip Applications*, 2014,
 Section 4.3). The composite stage keeps the amplifier's high-impedance node apart from the
 large gate of the pass device, so a Miller capacitor of 3.75 pF compensates the loop from zero
-load to 10 mA. A 2.17 pF capacitor from the amplifier's output to ground and 0.15 pF from VOUT
+load to 10 mA. A 2.17 pF capacitor from the amplifier's output to ground and 0.43 pF from VOUT
 to the pass gate keep the stage's inner loop through the Miller capacitor off its limit cycle.
+The stage's shunt resistor Rz is rppd at the pass gate's end and rhigh at the stage's inner
+node, with 18 fF across it, so that it moves less over the resistor corners and temperature
+than rhigh alone, against the rppd-set bias current that it works with
+(doc/failures/load-step-passives.rst).
 The error amplifier runs at a low tail current at zero load, where a low gain-bandwidth holds
 the margin, and a small copy of the pass device's current raises its bias with the load. A
 small standing sink on VOUT that grows with temperature adds to the zero-load margin when hot
@@ -52,67 +56,79 @@ comparator on the folding cascode's current, so it is off in regulation at every
 
 ## Results
 
-The figures come from the CI run of commit b6fe0a4 (`.ci/run` on a fresh clone with an empty
-HOME, on 8 cores), on the extracted core with the other blocks as schematics, at tt_1p20V_27C,
+The figures come from the whole sign-off run of this design (`signoff run
+signoff/sigma_rail.toml` on 8 cores), on the extracted core with the other blocks as schematics, at tt_1p20V_27C,
 ss_1p08V_m40C and ff_1p32V_85C with every point of each row's sweep and its mismatch samples.
 Each is the worst over the three corners. That run ends in SIGNOFF OPEN for the regulator:
 every row that fails stands in signoff/pending. `signoff run signoff/core.toml` passes.
 doc/datasheet.rst holds the whole table with minimum, typical and maximum, generated from that
-run. The core is drawn (155.8 um by 329.9 um, 51,386 um2, DRC clean, LVS matched,
+run. The core is drawn (149.0 um by 334.2 um, 49,797 um2, DRC clean, LVS matched,
 doc/core_layout.rst).
 
 | Row | Limit | Worst figure | Corner and point |
 | --- | --- | --- | --- |
-| vout_trimmed, 30 parts each trimmed once | 1.5 % | 0.46 % | ff, VREF 0.582 V, sample 2 |
-| load regulation of the same parts, 0 to 10 mA (own row) | 2.7 mV | 2.24 mV | ff, VREF 0.582 V, sample 1 |
-| quiescent_current | 50 uA | 43.3 uA | tt |
-| quiescent current, 20 mismatch samples (own row) | 50 uA | 47.3 uA (40.1 to 47.3, sigma 1.96) | tt, sample 13 |
-| load_undershoot / load_overshoot | 150 mV | 142.4 / 132.5 mV | ff, 1.08 V / ss, 1.08 V |
-| load step at the other two temperatures (own rows) | 150 mV | 148.1 / 140.3 mV | ss, 85 C, 1.08 V |
-| load step with no load capacitor (own rows) | 150 mV | 197.0 / 159.0 mV, missed, pending | ss, 85 C |
-| phase_margin | 45 deg | 48.6 deg | ff, 0 mA, 100 pF, 85 C, 1.32 V |
-| phase margin, 8 mismatch samples at zero load into 100 pF (own row) | 45 deg | 45.3 deg | ff, 85 C, 1.32 V, sample 3 |
-| kick_ring (own row) | 0.23 | 0.199 | ss, 1 mA, 0 pF |
+| vout_trimmed, 30 parts each trimmed once | 1.5 % | 0.46 % | ff, VREF 0.582 V, sample 4 |
+| load regulation of the same parts, 0 to 10 mA (own row) | 2.7 mV | 1.34 mV | ss, VREF 0.582 V, sample 2 |
+| quiescent_current | 50 uA | 43.1 uA | tt |
+| quiescent current, 20 mismatch samples (own row) | 50 uA | 49.7 uA (39.8 to 49.7) | tt, sample 6 |
+| load_undershoot / load_overshoot | 150 mV | 120.5 / 132.4 mV | ff, 1.08 V / ss, 1.08 V |
+| load step at the other two temperatures (own rows) | 150 mV | 139.9 / 131.5 mV | ss, 85 C, 1.08 V |
+| load step, slow devices with bcs resistors and MIM, 0.25 ns step (own rows) | 150 mV | 137.5 / 139.9 mV | ss, 85 C, 1.08 V |
+| load step of a part trimmed at VREF 0.582 V, 0.25 ns step (own rows) | 150 mV | 145.3 / 133.4 mV (code 25) | ss, 85 C, 1.08 V |
+| load step with no load capacitor (own rows) | 150 mV | 169.4 / 153.9 mV, missed, pending | ss, 85 C, 1.08 V |
+| phase_margin | 45 deg | 50.7 deg | ff, 0 mA, 100 pF, 85 C, 1.32 V |
+| phase margin, 8 mismatch samples at zero load into 100 pF (own row) | 45 deg | 49.2 deg | ff, 85 C, 1.32 V, sample 4 |
+| kick_ring (own row) | 0.23 | 0.185 | ff, 0 mA, 100 pF |
+| kick ring, slow devices with bcs passives / fast devices with wcs passives (own rows) | 0.23 | 0.201 / 0.196 | ss, 0 mA, 100 pF, 85 C / ff, 1 mA, 0 pF, -40 C, 1.08 V |
 | wake_up | 3 us | 2.55 us | ss, 1.08 V |
-| wake inrush / dip (own rows) | 10 mA / 9 mV | 1.34 mA / 8.75 mV | ff, 1.32 V / ss, 1.32 V |
-| vgn and vgp after EN at or below VIN (own row) | 0 mV | -0.01 mV (10 uV above VIN at EN's edge), pending | ss, 1.32 V |
-| recovery from dropout, VOUT peak (own row) | 1.05 V | 1.032 V | ss, 1.32 V, zero load |
+| wake inrush / dip (own rows) | 10 mA / 9 mV | 1.37 mA / 8.77 mV | ff, 1.32 V / ss, 1.32 V |
+| vgn and vgp after EN at or below VIN (own row) | 0 mV | -0.018 mV (18 uV above VIN at EN's edge), pending | ss, 1.32 V |
+| recovery from dropout, VOUT peak (own row) | 1.05 V | 1.034 V | ss, 1.32 V, zero load |
 | dropout detector's lift idle in regulation (own row) | 1000 mV | 1080 mV | every corner, 0 and 10 mA |
-| line step, 0.24 V in 100 ns (own row) | 27 mV | 105.8 mV, missed, pending | ss, 10 mA, 100 pF |
-| psrr | -25 dB | -27.8 dB | ss, 100 pF, 85 C, 1.08 V |
+| line step, 0.24 V in 100 ns (own row) | 27 mV | 95.1 mV, missed, pending | ss, 10 mA, 100 pF |
+| psrr | -25 dB | -29.4 dB | ss, 100 pF, -40 C, 1.08 V |
 | model_yield / model_curve | 99 % / 1.5 mV | 100 % / 0.031 mV | every corner / tt |
-| function_typ / function_all | 2 % | 0.04 % at tt, 0.33 % over all | ff, 100 pF |
+| function_typ / function_all | 2 % | 0.04 % at tt, 0.33 % over all | ff, 0 pF |
 | trim_monotonic, range low / high | 0.001 mV, 0.855 / 0.945 V | 2.90 mV, 0.854 / 0.949 V | ss; ff / ss |
 | disabled_gate / disabled_pulldown (VOUT forced to VIN, whole pin current) | 10 mV / 1 uA | 0.05 mV / 0.056 uA | ff |
-| disabled_current / output_noise (stretch) | 2 uA / 60 uV | 0.67 uA / 41.7 uV | ff / ss |
+| disabled_current / output_noise (stretch) | 2 uA / 60 uV | 0.68 uA / 41.7 uV | ff / ss |
 | logic, routing, slack | 0 | 0 failures, 0 violations, 4.31 ns worst slack | Icarus, OpenROAD |
 
-The quiescent current over mismatch is held by the reference chain that every amplifier and
-class-AB current follows: a sensitivity run (`make iq-sensitivity`, doc/iq_sensitivity_table.rst)
+Over mismatch, outside the rows, 8 samples at the thinnest points (`signoff sim ... --samples 8`
+with the point given by `--at`, extracted core, doc/failures/load-step-passives.rst): the load
+steps hold with bcs passives (128.7 to 143.3 mV) and at ss, -40 C, 1.08 V (139.3 mV at most),
+and so do the wake dip (8.72 to 8.80 mV at ss, 1.32 V) and the kick
+ring with bcs passives (0.178 to 0.217). The kick ring at 1 mA with no load capacitor does not:
+0.106 to 0.242 at ss, -40 C (sample 8) and 0.185 to 0.258 at ff, -40 C, 1.08 V with wcs passives
+(sample 8), against 0.23, and the step of a part trimmed at VREF 0.582 V reaches 152.5 mV (samples 2 and 3
+of 8); both stand in signoff/pending (kick-ring-mismatch, load-step-mismatch). The quiescent current
+over mismatch is held by the reference chain that every amplifier and class-AB current follows:
+a sensitivity run (`make iq-sensitivity`, doc/iq_sensitivity_table.rst, on an earlier design)
 found the bias core's XMN1, the amplifier's nmos reference XMNR and its pmos copy XMPN ahead of
 the class-AB devices, so the bias block is drawn at four times its area and XMNR and XMPN as
 four units of their mirror each (doc/failures/quiescent-current-mismatch.rst). The row is met
-on this draw, but not by much: on the netlist of a rejected change with two more devices, whose
-samples drew other parts, the same 20 samples reached 51.4 uA. The largest term left is M8
-(1 by 0.5 um), whose area is bounded by the inner loop's pole at n8. The phase margin over
-mismatch is met by 0.35 degrees on this draw (47.3 degrees in the CI run of 5221eb3, 47.1 on
-the rejected change's netlist).
+by 0.3 uA on this draw; each change of the extracted netlist draws other parts for the same
+samples (47.3 uA on the core before Rz was split, 51.4 uA on a rejected change). The largest
+term left is M8 (1 by 0.5 um), whose area is bounded by the inner loop's pole at n8.
 
-One operating point of that run was found only by ngspice's transient fallback (loop,
-ss, -40 C, 1.08 V, 100 pF, zero load, sample 5); nodes that only leakage sets once enabled make
-the cold zero-load points ill-conditioned (doc/failures/operating-point-fallback.rst, pending).
+Three operating points of that run were found only by ngspice's transient fallback (the line
+step at tt, 0 and 100 pF, and the load step at tt, 1.32 V), and one of the model bench's;
+nodes that only leakage sets once enabled make them ill-conditioned. Solved alone at reltol
+1e-3 they converge by gmin stepping to the same VOUT within 3 uV
+(doc/failures/operating-point-fallback.rst, pending).
 
-CI time on 2 cores, from the run folders of that CI run (each run's first and last file time,
-summed and halved, with the serial parts added): the sign-off's runs sum to 9,356 s (loop
-3,275, trim 1,596, kick 1,142, load step 726, iq 518, line step 366, disabled 304, dropout 242,
-trim sweep 211, function 210, model 172, psrr 171, start-up 148, wake 124, noise 87, flow 65),
-so about 78 minutes on 2 cores, and the planted faults (133 s), the core's configuration,
-`make sim` and the build add about 5 minutes, about 83 minutes in all.
+CI time on 2 cores, from the run folders of that run (each run's first and last file time,
+summed and halved, with the serial parts added): the sign-off's runs sum to 9,944 s (loop
+2,948, trim 1,520, kick 958, load step 733, load step with bcs passives 666, iq 468, trimmed
+load step 366, line step 358, disabled 264, dropout 227, trim sweep 186, function 180, kick with
+wcs passives 178, kick with bcs passives 165, psrr 154, model 146, start-up 136, wake 122, noise
+101, flow 67), so about 83 minutes on 2 cores, and the planted faults (118 s), the core's
+configuration, `make sim` and the build add about 5 minutes, about 88 minutes in all.
 
 Still open in the design, each in signoff/pending: the load step into 0 pF, the line step,
-vgp's 10 uV above VIN at EN's edge, XMGA's current in regulation at 10 mA, a glitch on EN,
-the operating points found by the fallback, and the crossings. The 3.3 V variant is not
-started.
+vgp's 18 uV above VIN at EN's edge, the kick ring at 1 mA with no load capacitor and the
+trimmed part's load step over mismatch, XMGA's current in regulation at 10 mA, a glitch on EN, the operating points found
+by the fallback, and the crossings. The 3.3 V variant is not started.
 
 ## Use
 
