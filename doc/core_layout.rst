@@ -102,7 +102,7 @@ only; wire resistance is not extracted.
    * - DRC
      - No violation in the kit's KLayout decks (main deck and maximal rule set)
    * - LVS
-     - Match (Magic extraction, netgen), in the CI run of commit 03c94c6
+     - Match (Magic extraction, netgen), in the CI run of commit eab04f8
    * - Latch-up and wide-metal rules
      - The project's own rule script (``make rules``) finds no LU.b or wide-metal violation,
        worst tie distance 7.18 um
@@ -113,8 +113,8 @@ only; wire resistance is not extracted.
      - The pair unit wired to the wrong gate fails LVS (XM1 24 um, XM2 40 um)
 
 Undershoot and overshoot for 0 to 10 mA and back in 100 ns into 100 pF (limit 150 mV each),
-from the CI run of commit 03c94c6 (``signoff run signoff/sigma_rail.toml``, load_step runs) at
-the three corners on the extracted core, each corner at its own temperature:
+from the CI run of commit eab04f8 (``signoff run signoff/sigma_rail.toml``, load_step runs, 5 ns
+maximum step) at the three corners on the extracted core, each corner at its own temperature:
 
 .. list-table::
    :header-rows: 1
@@ -126,31 +126,33 @@ the three corners on the extracted core, each corner at its own temperature:
      - Overshoot (mV)
    * - tt, 27 C
      - 1.08 V
-     - 123.7
-     - 113.5
+     - 115.8
+     - 107.6
    * - tt, 27 C
      - 1.32 V
-     - 105.0
-     - 93.1
+     - 101.9
+     - 89.2
    * - ss, -40 C
      - 1.08 V
-     - 117.3
-     - 143.3
+     - 112.6
+     - 132.4
    * - ss, -40 C
      - 1.32 V
-     - 96.2
-     - 85.4
+     - 94.4
+     - 84.2
    * - ff, 85 C
      - 1.08 V
-     - 145.3
-     - 116.6
+     - 120.5
+     - 101.5
    * - ff, 85 C
      - 1.32 V
-     - 127.9
-     - 106.0
+     - 108.3
+     - 90.1
 
 Over -40, 27 and 85 C at every corner the worst case is slow devices at 85 C and 1.08 V,
-153.2 mV (over the limit, pending) and 142.6 mV in the same run (the project's own rows ``load_undershoot_temps_*`` and
-``load_overshoot_temps_*``, which add the two temperatures that the specification's rows
-leave out at each corner). The history of these figures is in the failure note on the load
-step missed on the extracted core.
+139.9 / 131.5 mV in the same run (the project's own rows ``load_undershoot_temps_*`` and
+``load_overshoot_temps_*``, which add the two temperatures that the specification's rows leave
+out at each corner); a copy of that run's folder with the step cut to 0.25 ns reads 144.7 mV
+of undershoot. With the kit's bcs resistors and
+MIM under slow devices it reads 137.5 / 139.9 mV, and on a part trimmed at VREF 0.582 V
+145.3 / 133.4 mV, both at 0.25 ns (failure note load-step-passives).

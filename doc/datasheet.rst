@@ -149,8 +149,8 @@ Wake-up
 The wake-up plot shows how the output comes up. Once the bias is up, 0.1 to 0.8 us after EN
 in the plot (ff first, ss last), VOUT ramps to 0.9 V under the loop's control at the error
 amplifier's slew rate and ends with a small overshoot. The supply current stays near the
-load's, 1.10 to 1.44 mA with 1 mA into 100 pF over the corners and both supplies (wake
-bench, extracted core, at the design of commit 845a5a0).
+load's, 1.06 to 1.37 mA with 1 mA into 100 pF over the corners and both supplies (wake
+bench, extracted core, CI run of eab04f8).
 
 Integration notes
 -----------------
@@ -184,15 +184,15 @@ from a discharged output.
      - Peak VIN current
    * - tt, 1.2 V, 27 C
      - 1.169 V
-     - 4.32 us
+     - 4.38 us
      - 0.47 mA
    * - ff, 1.32 V, 85 C
      - 1.316 V
-     - 3.24 us
-     - 0.76 mA
+     - 3.30 us
+     - 0.75 mA
    * - ss, 1.08 V, -40 C
      - 0.021 V
-     - 3.42 us
+     - 3.26 us
      - 0.28 mA
 
 At ss, -40 C the pass device's leakage is a few pA, as small as the 100 GOhm that the
@@ -219,26 +219,26 @@ logic that drives it. A 42 ns RC filter in front of the trigger was tried and ta
      - Lowest VOUT
      - Back within 1 %
    * - 2 ns
-     - 0.528 V (ff, 1.32 V)
-     - 0.62 us
+     - 0.549 V (ff, 1.32 V)
+     - 0.69 us
    * - 5 ns
-     - 0.219 V (ff, 1.32 V)
-     - 1.14 us (ss, 1.32 V)
+     - 0.157 V (ff, 1.32 V)
+     - 1.10 us (ss, 1.32 V)
    * - 10 ns
-     - 0.019 V (ff, 1.08 V)
-     - 1.24 us (ss, 1.08 V)
+     - 0.012 V (ss, 1.32 V)
+     - 1.11 us (ss, 1.08 V)
    * - 20 ns
      - 0 V
-     - 0.73 us
+     - 0.84 us
    * - 50 ns
      - 0 V
-     - 1.12 us
+     - 1.10 us
    * - 100 ns
      - 0 V
-     - 2.07 us
+     - 2.02 us
    * - 200 ns
      - 0 V
-     - 2.55 us
+     - 2.51 us
 
 Area
 ----

@@ -56,8 +56,8 @@ comparator on the folding cascode's current, so it is off in regulation at every
 
 ## Results
 
-The figures come from the whole sign-off run of this design (`signoff run
-signoff/sigma_rail.toml` on 8 cores), on the extracted core with the other blocks as schematics, at tt_1p20V_27C,
+The figures come from the CI run of commit eab04f8 (`.ci/run` on a fresh clone with an empty
+HOME, on 8 cores), on the extracted core with the other blocks as schematics, at tt_1p20V_27C,
 ss_1p08V_m40C and ff_1p32V_85C with every point of each row's sweep and its mismatch samples.
 Each is the worst over the three corners. That run ends in SIGNOFF OPEN for the regulator:
 every row that fails stands in signoff/pending. `signoff run signoff/core.toml` passes.
@@ -117,13 +117,13 @@ nodes that only leakage sets once enabled make them ill-conditioned. Solved alon
 1e-3 they converge by gmin stepping to the same VOUT within 3 uV
 (doc/failures/operating-point-fallback.rst, pending).
 
-CI time on 2 cores, from the run folders of that run (each run's first and last file time,
-summed and halved, with the serial parts added): the sign-off's runs sum to 9,944 s (loop
-2,948, trim 1,520, kick 958, load step 733, load step with bcs passives 666, iq 468, trimmed
-load step 366, line step 358, disabled 264, dropout 227, trim sweep 186, function 180, kick with
-wcs passives 178, kick with bcs passives 165, psrr 154, model 146, start-up 136, wake 122, noise
-101, flow 67), so about 83 minutes on 2 cores, and the planted faults (118 s), the core's
-configuration, `make sim` and the build add about 5 minutes, about 88 minutes in all.
+CI time on 2 cores, from the run folders of that CI run (each run's first and last file time,
+summed and halved, with the serial parts added): the sign-off's runs sum to 10,517 s (loop
+3,154, trim 1,394, kick 1,266, load step 666, load step with bcs passives 647, iq 475, trimmed
+load step 380, line step 372, disabled 334, trim sweep 241, dropout 225, function 212, psrr 199,
+model 178, start-up 162, kick with wcs passives 144, kick with bcs passives 134, wake 133, noise
+132, flow 69), so about 88 minutes on 2 cores, and the planted faults (120 s), the core's
+configuration, `make sim` and the build add about 5 minutes, about 93 minutes in all.
 
 Still open in the design, each in signoff/pending: the load step into 0 pF, the line step,
 vgp's 18 uV above VIN at EN's edge, the kick ring at 1 mA with no load capacitor and the
