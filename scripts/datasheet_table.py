@@ -255,12 +255,13 @@ PARAMETERS = [
     Parameter("Supply rejection at 100 kHz", "10 mA, 0 and 100 pF, VIN 1.08 and 1.32 V at -40 and 85 C",
               "1.2 V, the worse of 0 and 100 pF", "dB", "psrr", printed("psrr_db")),
     Parameter("Supply rejection at 1 MHz", "as at 100 kHz", "as at 100 kHz", "dB", "psrr", printed("psrr_1meg_db")),
-    Parameter("Output noise density at 1 kHz", "0 and 10 mA, no load capacitor, VREF through 10 kOhm",
-              "1.2 V, the larger of the two loads", "nV/sqrt(Hz)", "noise", printed("density_1k_nv"), decimals=0),
-    Parameter("Output noise density at 100 kHz", "as at 1 kHz", "as at 1 kHz", "nV/sqrt(Hz)", "noise",
-              printed("density_100k_nv"), decimals=0),
-    Parameter("Output noise, 100 Hz to 100 kHz", "as at 1 kHz, an estimate from .noise", "as at 1 kHz", "uVrms", "noise",
-              printed("vnoise_uvrms")),
+    Parameter("Output noise density at 1 kHz", "0 and 10 mA, no load capacitor, VREF through 10 kOhm, "
+              "at each corner's own supply and temperature", "1.2 V, the larger of the two loads", "nV/sqrt(Hz)",
+              "noise", printed("density_1k_nv"), decimals=0),
+    Parameter("Output noise density at 100 kHz", "as at 1 kHz, at each corner's own supply and temperature",
+              "as at 1 kHz", "nV/sqrt(Hz)", "noise", printed("density_100k_nv"), decimals=0),
+    Parameter("Output noise, 100 Hz to 100 kHz", "as at 1 kHz, an estimate from .noise, at each corner's own "
+              "supply and temperature", "as at 1 kHz", "uVrms", "noise", printed("vnoise_uvrms")),
     Parameter("Phase margin", "0, 0.1, 1 and 10 mA with 0 and 100 pF, VIN 1.08 and 1.32 V at -40 and 85 C, "
               "mismatch samples at zero load into 100 pF", "1.2 V, the lowest over loads and capacitors",
               "deg", "loop", printed("pm_deg"), worse="min"),
