@@ -52,7 +52,7 @@ WINDOWS = ((LOW_SUPPLY_V, "1ma", "0.2u", "0.5u"), (LOW_SUPPLY_V, "0ma", "4.0u", 
 STEP_LOAD = "[ 0 0 1u 0 1.1u 10m 5u 10m 5.1u 0 ]"
 STEP_CAPACITOR = "100p"
 STEP_STOP = "10u"
-STEP_MAX_S = "0.25n"  # as benches/load_step_bcs.sp: halving it moves the figures by less than 0.1 mV
+STEP_MAX_S = "0.25n"  # as benches/load_step_bcs.sp
 
 BENCH = """\
 * sigma-rail trim bench, written by scripts/trim_bench.py

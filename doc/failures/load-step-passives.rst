@@ -31,8 +31,10 @@ of 1/1.550 against 1/1.500 at code 16, so its loop is about 3 % slower, and the 
 kept only 0.8 mV at that point.
 
 The load_step bench's 5 ns maximum step also read that corner low (148.1 mV against 149.2 mV at
-0.5 ns on a9c3cce). The crossings' rows run at 0.25 ns: on the design as kept, halving 0.5 ns
-moved the bcs undershoot by 0.2 mV and halving 0.25 ns by 0.05 mV.
+0.5 ns on a9c3cce). The crossings' rows run at 0.25 ns. With bcs passives at ss, 85 C, 1.08 V
+halving 0.25 ns moves the figures by 0.02 mV on the design as kept and halving 0.5 ns by
+0.03 mV; with 30 fF across Rz and xcg 0.29 pF halving 0.5 ns had moved the undershoot by
+0.2 mV and halving 0.25 ns by 0.05 mV.
 
 Attempts
 --------
