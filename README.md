@@ -123,12 +123,17 @@ summed and halved, with the serial parts added): the sign-off's runs sum to 10,5
 load step 380, line step 372, disabled 334, trim sweep 241, dropout 225, function 212, psrr 199,
 model 178, start-up 162, kick with wcs passives 144, kick with bcs passives 134, wake 133, noise
 132, flow 69), so about 88 minutes on 2 cores, and the planted faults (120 s), the core's
-configuration, `make sim` and the build add about 5 minutes, about 93 minutes in all.
+configuration, `make sim` and the build add about 5 minutes, about 93 minutes in all. The CI
+run of 2b8e8c7, the same design with two comments changed, gave the same figures but its runs
+summed to 11,552 s (loop 3,399, trim 1,699, kick 1,295), about 101 minutes in all: the count
+spreads by a tenth between runs on this machine, and at its upper end it passes the
+100-minute budget (open item ci-time in signoff/pending).
 
 Still open in the design, each in signoff/pending: the load step into 0 pF, the line step,
 vgp's 18 uV above VIN at EN's edge, the kick ring at 1 mA with no load capacitor and the
 trimmed part's load step over mismatch, XMGA's current in regulation at 10 mA, a glitch on EN, the operating points found
-by the fallback, and the crossings. The 3.3 V variant is not started.
+by the fallback, the crossings and the CI time at the edge of its budget. The 3.3 V variant is
+not started.
 
 ## Use
 
